@@ -19,7 +19,11 @@ LEAD = 4
 # settle when the operating point fails and the run starts from a transient one.
 SETTLE = 200
 TAIL = 5
-SLOPE_WINDOW = (120, 160)
+# The window opens after the boost, which runs codes below 128 at eight times
+# their current for the first 40 cycles of the program step.
+SLOPE_WINDOW = (134, 160)
+BOOST_CYCLES = 40
+BOOST_FACTOR = 8
 
 # A slope reads the residual only while Gm stays linear and the pixel stays off
 DATA_LINE_RANGE = (0.2, 0.5)
@@ -65,6 +69,24 @@ def line_schedule(program_cycles, dac_code):
         "gm_f": [(70, 90)] + ([(72 + p, 98 + p)] if fine else []),
         "bits": [(92, 98 + p)],
     }
+
+
+def bit_intervals(program_cycles, dac_code, bit):
+    """On-intervals of one DAC bit, in clock cycles from line start, boost included."""
+    p = _count(program_cycles, "program_cycles", 1)
+    code = _code(dac_code, DAC_BITS, "dac_code")
+    if not 0 <= bit < DAC_BITS:
+        raise MeasurementError(f"bit must be from 0 to {DAC_BITS - 1}, not {bit!r}")
+    boost = code * BOOST_FACTOR if code < 128 else code
+    end = 92 + min(BOOST_CYCLES, 6 + p)
+    during, after = (boost >> bit) & 1, (code >> bit) & 1
+    if during and after:
+        return [(92, 98 + p)]
+    if during:
+        return [(92, end)]
+    if after and end < 98 + p:
+        return [(end, 98 + p)]
+    return []
 
 
 def line_period(program_cycles):
@@ -130,8 +152,8 @@ def session_intervals(program_cycles, dac_codes):
             shared[phase] += [(offset + first, offset + stop) for first, stop in schedule[phase]]
         for name, code in codes.items():
             for k in range(DAC_BITS):
-                if (code >> k) & 1:
-                    bits[name, k] += [(offset + first, offset + stop) for first, stop in schedule["bits"]]
+                bits[name, k] += [(offset + first, offset + stop)
+                                  for first, stop in bit_intervals(program_cycles, code, k)]
     return shared, bits
 
 

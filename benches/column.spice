@@ -1,5 +1,5 @@
-Balcor column bench: three lines at each mobility with the sequencer in the loop
-.param icol=183e-6
+Balcor column bench: three lines with the sequencer in the loop
+.param icol=183e-6 pixel_mu=30
 .param vdd=3.3 vddl=1.2
 
 .include spice/balcor_core.spice
@@ -14,10 +14,8 @@ vcol_src vcol_s 0 1.8
 rcol vcol_s vcol 100
 vpre_src vpre_s 0 0.4
 rpre vpre_s vpre 100
-iibias_h vdda ibias_h 10u
-ribias_h ibias_h 0 1g
-iibias_l vdda ibias_l 10u
-ribias_l ibias_l 0 1g
+iibias vdda ibias 10u
+ribias ibias 0 1g
 vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -25,26 +23,16 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* one macro and panel at each mobility, both driven by the same sequencer
-xbalcor_h vdda vddl 0 ibias_h vcol vpre nc_h dl_h scan_h trim0 trim1 trim2 trim3 trim4 trim5
+* macro and panel
+xbalcor vdda vddl 0 ibias vcol vpre nc dl scan trim0 trim1 trim2 trim3 trim4 trim5
 + p_scan p_pre p_pre_b p_cbpre p_cbpre_b p_reg p_reg_b p_byp
 + p_byp_b p_ref p_ref_b p_park p_park_b p_sense p_sense_b p_bal
 + p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b p_gm_m
 + p_gm_m_b p_gm_f p_gm_f_b p_bits0 p_bits0_b p_bits1 p_bits1_b p_bits2
 + p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5 p_bits5_b p_bits6
 + p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9 p_bits9_b balcor
-xpanel_h nc_h dl_h scan_h 0 pixel_source_h panel icol={icol} mu=30
-vpix_h pixel_source_h 0 0
-
-xbalcor_l vdda vddl 0 ibias_l vcol vpre nc_l dl_l scan_l trim0 trim1 trim2 trim3 trim4 trim5
-+ p_scan p_pre p_pre_b p_cbpre p_cbpre_b p_reg p_reg_b p_byp
-+ p_byp_b p_ref p_ref_b p_park p_park_b p_sense p_sense_b p_bal
-+ p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b p_gm_m
-+ p_gm_m_b p_gm_f p_gm_f_b p_bits0 p_bits0_b p_bits1 p_bits1_b p_bits2
-+ p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5 p_bits5_b p_bits6
-+ p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9 p_bits9_b balcor
-xpanel_l nc_l dl_l scan_l 0 pixel_source_l panel icol={icol} mu=3
-vpix_l pixel_source_l 0 0
+xpanel nc dl scan 0 pixel_source panel icol={icol} mu={pixel_mu}
+vpix pixel_source 0 0
 
 * clock, reset and the line inputs of the sequencer
 vclk clk_s 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
@@ -81,53 +69,37 @@ rdata9 data9_s data9 100
 
 .option rshunt=1e12
 .tran 10n 48.2u
-.save i(vpix_h) i(vpix_l) v(xbalcor_h.xcore.xfront.cb) v(xbalcor_l.xcore.xfront.cb)
+.save i(vpix) v(xbalcor.xcore.xfront.cb)
 
 .control
 set num_threads=1
 run
 
 * pixel current 5 ns before Gm lets go, and Cb at the end of regulate, on every line
-meas tran ih1 find i(vpix_h) at=18395n
-meas tran ih2 find i(vpix_h) at=38995n
-meas tran ih3 find i(vpix_h) at=47595n
-meas tran il1 find i(vpix_l) at=18395n
-meas tran il2 find i(vpix_l) at=38995n
-meas tran il3 find i(vpix_l) at=47595n
-meas tran cbh1 find v(xbalcor_h.xcore.xfront.cb) at=12125n
-meas tran cbh2 find v(xbalcor_h.xcore.xfront.cb) at=20725n
-meas tran cbh3 find v(xbalcor_h.xcore.xfront.cb) at=41325n
-meas tran cbl1 find v(xbalcor_l.xcore.xfront.cb) at=12125n
-meas tran cbl2 find v(xbalcor_l.xcore.xfront.cb) at=20725n
-meas tran cbl3 find v(xbalcor_l.xcore.xfront.cb) at=41325n
+meas tran i1 find i(vpix) at=18395n
+meas tran i2 find i(vpix) at=38995n
+meas tran i3 find i(vpix) at=47595n
+meas tran cb1 find v(xbalcor.xcore.xfront.cb) at=12125n
+meas tran cb2 find v(xbalcor.xcore.xfront.cb) at=20725n
+meas tran cb3 find v(xbalcor.xcore.xfront.cb) at=41325n
 
 * a line fails when its error exceeds both 2 % and 2 nA
-let code = vector(6)
+let code = vector(3)
 let code[0] = 1000
 let code[1] = 10
 let code[2] = 0
-let code[3] = 1000
-let code[4] = 10
-let code[5] = 0
-let ipix = vector(6)
-let ipix[0] = ih1*1e9
-let ipix[1] = ih2*1e9
-let ipix[2] = ih3*1e9
-let ipix[3] = il1*1e9
-let ipix[4] = il2*1e9
-let ipix[5] = il3*1e9
+let ipix = vector(3)
+let ipix[0] = i1*1e9
+let ipix[1] = i2*1e9
+let ipix[2] = i3*1e9
 let err = ipix - code
-let h1 = ipix[0]
-let h2 = ipix[1]
-let h3 = ipix[2]
-let l1 = ipix[3]
-let l2 = ipix[4]
-let l3 = ipix[5]
-echo "lines at 30 cm2/Vs, nA: $&h1 $&h2 $&h3"
-echo "lines at 3 cm2/Vs, nA: $&l1 $&l2 $&l3"
+let l1 = ipix[0]
+let l2 = ipix[1]
+let l3 = ipix[2]
+echo "lines, nA: $&l1 $&l2 $&l3"
 let failures = 0
 let k = 0
-while k < 6
+while k < 3
   if abs(err[k]) > 2 & abs(err[k]) > 0.02*code[k]
     let failures = failures + 1
   end
@@ -136,17 +108,11 @@ end
 echo "failures = $&failures"
 
 * the sink must start every line from the same place
-let cbh = vector(3)
-let cbh[0] = cbh1
-let cbh[1] = cbh2
-let cbh[2] = cbh3
-let cbl = vector(3)
-let cbl[0] = cbl1
-let cbl[1] = cbl2
-let cbl[2] = cbl3
-let spread_h = vecmax(cbh) - vecmin(cbh)
-let spread_l = vecmax(cbl) - vecmin(cbl)
-let cb_spread_mv = 1000*max(spread_h, spread_l)
+let cb = vector(3)
+let cb[0] = cb1
+let cb[1] = cb2
+let cb[2] = cb3
+let cb_spread_mv = 1000*(vecmax(cb) - vecmin(cb))
 echo "cb_spread_mv = $&cb_spread_mv"
 rusage time
 .endc

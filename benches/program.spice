@@ -16,6 +16,19 @@ Balcor program bench: one line at the row's code, Icol and mobility
 .param b7={floor(data_code/128)-2*floor(data_code/256)}
 .param b8={floor(data_code/256)-2*floor(data_code/512)}
 .param b9={floor(data_code/512)-2*floor(data_code/1024)}
+
+* codes below 128 open the program step at eight times their current
+.param boost_code={data_code < 128 ? data_code*8 : data_code} nboost=40
+.param c0={floor(boost_code/1)-2*floor(boost_code/2)}
+.param c1={floor(boost_code/2)-2*floor(boost_code/4)}
+.param c2={floor(boost_code/4)-2*floor(boost_code/8)}
+.param c3={floor(boost_code/8)-2*floor(boost_code/16)}
+.param c4={floor(boost_code/16)-2*floor(boost_code/32)}
+.param c5={floor(boost_code/32)-2*floor(boost_code/64)}
+.param c6={floor(boost_code/64)-2*floor(boost_code/128)}
+.param c7={floor(boost_code/128)-2*floor(boost_code/256)}
+.param c8={floor(boost_code/256)-2*floor(boost_code/512)}
+.param c9={floor(boost_code/512)-2*floor(boost_code/1024)}
 .param t_meas={t0+(98+np)*tc-5n} t_end={t0+(104+np)*tc}
 
 .include spice/balcor_core.spice
@@ -105,45 +118,45 @@ vp_gm_f s_gm_f 0 pwl(0 {0} {t0+(70)*tc} {0} {t0+(70)*tc+tr} {vddl*1} {t0+((89+1)
 rp_gm_f s_gm_f p_gm_f 100
 vp_gm_f_b s_gm_f_b 0 pwl(0 {vddl-(0)} {t0+(70)*tc} {vddl-(0)} {t0+(70)*tc+tr} {vddl-(vddl*1)} {t0+((89+1))*tc} {vddl-(vddl*1)} {t0+((89+1))*tc+tr} {vddl-(0)} {t0+(72+np)*tc} {vddl-(0)} {t0+(72+np)*tc+tr} {vddl-(vddl*hi)} {t0+((97+np+1))*tc} {vddl-(vddl*hi)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
 rp_gm_f_b s_gm_f_b p_gm_f_b 100
-vp_bits0 s_bits0 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b0} {t0+((97+np+1))*tc} {vddl*b0} {t0+((97+np+1))*tc+tr} {0})
+vp_bits0 s_bits0 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c0} {t0+(92+nboost)*tc} {vddl*c0} {t0+(92+nboost)*tc+tr} {vddl*b0} {t0+(98+np)*tc} {vddl*b0} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits0 s_bits0 p_bits0 100
-vp_bits0_b s_bits0_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b0)} {t0+((97+np+1))*tc} {vddl-(vddl*b0)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits0_b s_bits0_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c0} {t0+(92+nboost)*tc} {vddl-vddl*c0} {t0+(92+nboost)*tc+tr} {vddl-vddl*b0} {t0+(98+np)*tc} {vddl-vddl*b0} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits0_b s_bits0_b p_bits0_b 100
-vp_bits1 s_bits1 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b1} {t0+((97+np+1))*tc} {vddl*b1} {t0+((97+np+1))*tc+tr} {0})
+vp_bits1 s_bits1 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c1} {t0+(92+nboost)*tc} {vddl*c1} {t0+(92+nboost)*tc+tr} {vddl*b1} {t0+(98+np)*tc} {vddl*b1} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits1 s_bits1 p_bits1 100
-vp_bits1_b s_bits1_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b1)} {t0+((97+np+1))*tc} {vddl-(vddl*b1)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits1_b s_bits1_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c1} {t0+(92+nboost)*tc} {vddl-vddl*c1} {t0+(92+nboost)*tc+tr} {vddl-vddl*b1} {t0+(98+np)*tc} {vddl-vddl*b1} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits1_b s_bits1_b p_bits1_b 100
-vp_bits2 s_bits2 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b2} {t0+((97+np+1))*tc} {vddl*b2} {t0+((97+np+1))*tc+tr} {0})
+vp_bits2 s_bits2 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c2} {t0+(92+nboost)*tc} {vddl*c2} {t0+(92+nboost)*tc+tr} {vddl*b2} {t0+(98+np)*tc} {vddl*b2} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits2 s_bits2 p_bits2 100
-vp_bits2_b s_bits2_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b2)} {t0+((97+np+1))*tc} {vddl-(vddl*b2)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits2_b s_bits2_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c2} {t0+(92+nboost)*tc} {vddl-vddl*c2} {t0+(92+nboost)*tc+tr} {vddl-vddl*b2} {t0+(98+np)*tc} {vddl-vddl*b2} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits2_b s_bits2_b p_bits2_b 100
-vp_bits3 s_bits3 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b3} {t0+((97+np+1))*tc} {vddl*b3} {t0+((97+np+1))*tc+tr} {0})
+vp_bits3 s_bits3 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c3} {t0+(92+nboost)*tc} {vddl*c3} {t0+(92+nboost)*tc+tr} {vddl*b3} {t0+(98+np)*tc} {vddl*b3} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits3 s_bits3 p_bits3 100
-vp_bits3_b s_bits3_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b3)} {t0+((97+np+1))*tc} {vddl-(vddl*b3)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits3_b s_bits3_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c3} {t0+(92+nboost)*tc} {vddl-vddl*c3} {t0+(92+nboost)*tc+tr} {vddl-vddl*b3} {t0+(98+np)*tc} {vddl-vddl*b3} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits3_b s_bits3_b p_bits3_b 100
-vp_bits4 s_bits4 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b4} {t0+((97+np+1))*tc} {vddl*b4} {t0+((97+np+1))*tc+tr} {0})
+vp_bits4 s_bits4 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c4} {t0+(92+nboost)*tc} {vddl*c4} {t0+(92+nboost)*tc+tr} {vddl*b4} {t0+(98+np)*tc} {vddl*b4} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits4 s_bits4 p_bits4 100
-vp_bits4_b s_bits4_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b4)} {t0+((97+np+1))*tc} {vddl-(vddl*b4)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits4_b s_bits4_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c4} {t0+(92+nboost)*tc} {vddl-vddl*c4} {t0+(92+nboost)*tc+tr} {vddl-vddl*b4} {t0+(98+np)*tc} {vddl-vddl*b4} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits4_b s_bits4_b p_bits4_b 100
-vp_bits5 s_bits5 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b5} {t0+((97+np+1))*tc} {vddl*b5} {t0+((97+np+1))*tc+tr} {0})
+vp_bits5 s_bits5 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c5} {t0+(92+nboost)*tc} {vddl*c5} {t0+(92+nboost)*tc+tr} {vddl*b5} {t0+(98+np)*tc} {vddl*b5} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits5 s_bits5 p_bits5 100
-vp_bits5_b s_bits5_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b5)} {t0+((97+np+1))*tc} {vddl-(vddl*b5)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits5_b s_bits5_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c5} {t0+(92+nboost)*tc} {vddl-vddl*c5} {t0+(92+nboost)*tc+tr} {vddl-vddl*b5} {t0+(98+np)*tc} {vddl-vddl*b5} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits5_b s_bits5_b p_bits5_b 100
-vp_bits6 s_bits6 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b6} {t0+((97+np+1))*tc} {vddl*b6} {t0+((97+np+1))*tc+tr} {0})
+vp_bits6 s_bits6 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c6} {t0+(92+nboost)*tc} {vddl*c6} {t0+(92+nboost)*tc+tr} {vddl*b6} {t0+(98+np)*tc} {vddl*b6} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits6 s_bits6 p_bits6 100
-vp_bits6_b s_bits6_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b6)} {t0+((97+np+1))*tc} {vddl-(vddl*b6)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits6_b s_bits6_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c6} {t0+(92+nboost)*tc} {vddl-vddl*c6} {t0+(92+nboost)*tc+tr} {vddl-vddl*b6} {t0+(98+np)*tc} {vddl-vddl*b6} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits6_b s_bits6_b p_bits6_b 100
-vp_bits7 s_bits7 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b7} {t0+((97+np+1))*tc} {vddl*b7} {t0+((97+np+1))*tc+tr} {0})
+vp_bits7 s_bits7 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c7} {t0+(92+nboost)*tc} {vddl*c7} {t0+(92+nboost)*tc+tr} {vddl*b7} {t0+(98+np)*tc} {vddl*b7} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits7 s_bits7 p_bits7 100
-vp_bits7_b s_bits7_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b7)} {t0+((97+np+1))*tc} {vddl-(vddl*b7)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits7_b s_bits7_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c7} {t0+(92+nboost)*tc} {vddl-vddl*c7} {t0+(92+nboost)*tc+tr} {vddl-vddl*b7} {t0+(98+np)*tc} {vddl-vddl*b7} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits7_b s_bits7_b p_bits7_b 100
-vp_bits8 s_bits8 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b8} {t0+((97+np+1))*tc} {vddl*b8} {t0+((97+np+1))*tc+tr} {0})
+vp_bits8 s_bits8 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c8} {t0+(92+nboost)*tc} {vddl*c8} {t0+(92+nboost)*tc+tr} {vddl*b8} {t0+(98+np)*tc} {vddl*b8} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits8 s_bits8 p_bits8 100
-vp_bits8_b s_bits8_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b8)} {t0+((97+np+1))*tc} {vddl-(vddl*b8)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits8_b s_bits8_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c8} {t0+(92+nboost)*tc} {vddl-vddl*c8} {t0+(92+nboost)*tc+tr} {vddl-vddl*b8} {t0+(98+np)*tc} {vddl-vddl*b8} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits8_b s_bits8_b p_bits8_b 100
-vp_bits9 s_bits9 0 pwl(0 {0} {t0+(92)*tc} {0} {t0+(92)*tc+tr} {vddl*b9} {t0+((97+np+1))*tc} {vddl*b9} {t0+((97+np+1))*tc+tr} {0})
+vp_bits9 s_bits9 0 pwl(0 {vddl*0} {t0+92*tc} {vddl*0} {t0+92*tc+tr} {vddl*c9} {t0+(92+nboost)*tc} {vddl*c9} {t0+(92+nboost)*tc+tr} {vddl*b9} {t0+(98+np)*tc} {vddl*b9} {t0+(98+np)*tc+tr} {vddl*0})
 rp_bits9 s_bits9 p_bits9 100
-vp_bits9_b s_bits9_b 0 pwl(0 {vddl-(0)} {t0+(92)*tc} {vddl-(0)} {t0+(92)*tc+tr} {vddl-(vddl*b9)} {t0+((97+np+1))*tc} {vddl-(vddl*b9)} {t0+((97+np+1))*tc+tr} {vddl-(0)})
+vp_bits9_b s_bits9_b 0 pwl(0 {vddl-vddl*0} {t0+92*tc} {vddl-vddl*0} {t0+92*tc+tr} {vddl-vddl*c9} {t0+(92+nboost)*tc} {vddl-vddl*c9} {t0+(92+nboost)*tc+tr} {vddl-vddl*b9} {t0+(98+np)*tc} {vddl-vddl*b9} {t0+(98+np)*tc+tr} {vddl-vddl*0})
 rp_bits9_b s_bits9_b p_bits9_b 100
 vp_gm_c s_gm_c 0 pwl(0 {0} {t0+92*tc} {0} {t0+92*tc+tr} {vddl} {t0+112*tc} {vddl} {t0+112*tc+tr} {vddl*lo} {t0+(98+np)*tc} {vddl*lo} {t0+(98+np)*tc+tr} {0})
 rp_gm_c s_gm_c p_gm_c 100

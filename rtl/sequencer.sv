@@ -50,6 +50,11 @@ module sequencer (
     localparam int LONG_PROGRAM = 310;
     localparam int PROGRAM_START = 92;
 
+    // Codes below 128 open the program step at eight times their current, because
+    // 10 nA alone puts only 2 mV on ns and Gm would take most of a long line to lift
+    // the data line from vpre to the pixel's threshold.
+    localparam int BOOST_CYCLES = 40;
+
     // Idle phases, in the order of the phase vector below
     localparam logic [13:0] IDLE = 14'b01110110000000;
 
@@ -103,6 +108,8 @@ module sequencer (
     logic        drive_window;
     logic        fine_window;
     logic        slew_window;
+    logic        boost_window;
+    logic [9:0]  drive_code;
     logic        coarse_balance;
     logic        fine_balance;
     logic [13:0] decoded;
@@ -113,6 +120,8 @@ module sequencer (
     assign drive_window = next >= 9'(PROGRAM_START) && next < program_end + 9'd6;
     assign fine_window = next >= program_end - 9'd20 && next < program_end + 9'd6;
     assign slew_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + 20);
+    assign boost_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + BOOST_CYCLES);
+    assign drive_code = boost_window && !code_high ? {code[6:0], 3'b000} : code;
     assign coarse_balance = next >= 9'd46 && next <= 9'd69;
     assign fine_balance = next >= 9'd70 && next <= 9'd89;
 
@@ -150,8 +159,8 @@ module sequencer (
              sense, bal, prog, trim, gm_c, gm_m, gm_f} <= phase;
             {scan_b, pre_b, cbpre_b, reg_switch_b, byp_b, ref_switch_b, park_b,
              sense_b, bal_b, prog_b, trim_b, gm_c_b, gm_m_b, gm_f_b} <= ~phase;
-            bits <= next_active && drive_window ? code : 10'd0;
-            bits_b <= next_active && drive_window ? ~code : 10'h3ff;
+            bits <= next_active && drive_window ? drive_code : 10'd0;
+            bits_b <= next_active && drive_window ? ~drive_code : 10'h3ff;
         end
     end
 

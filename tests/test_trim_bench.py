@@ -71,9 +71,39 @@ def test_session_offsets_lines_and_bits():
     assert period == 181
     settle = bench.SETTLE
     assert shared["prog"] == [(settle + 96, settle + 172), (settle + period + 96, settle + period + 172)]
-    assert bits["mu30", 0] == [(settle + period + 96, settle + period + 172)]
-    assert bits["mu3", 1] == [(settle + 96, settle + 172)]
-    assert bits["mu3", 0] == [] and bits["mu30", 1] == []
+    assert bits["mu30", 0] == [(settle + period + 136, settle + period + 172)]
+    assert bits["mu30", 3] == [(settle + period + 96, settle + period + 136)]
+    assert bits["mu3", 1] == [(settle + 136, settle + 172)]
+    assert bits["mu3", 4] == [(settle + 96, settle + 136)]
+    assert bits["mu3", 0] == [] and bits["mu30", 1] == [] and bits["mu30", 4] == []
+
+
+def test_bit_intervals_boost_low_codes():
+    # code 10 runs as 80 for the first 40 program cycles
+    assert bench.bit_intervals(310, 10, 4) == [(92, 132)]
+    assert bench.bit_intervals(310, 10, 6) == [(92, 132)]
+    assert bench.bit_intervals(310, 10, 1) == [(132, 408)]
+    assert bench.bit_intervals(310, 10, 3) == [(132, 408)]
+    assert bench.bit_intervals(310, 10, 0) == []
+
+    # a bit set in both codes stays on through the whole step
+    assert bench.bit_intervals(70, 9, 3) == [(92, 168)]
+    assert bench.bit_intervals(70, 9, 6) == [(92, 132)]
+    assert bench.bit_intervals(70, 9, 0) == [(132, 168)]
+
+
+def test_bit_intervals_high_codes_have_no_boost():
+    assert bench.bit_intervals(70, 200, 3) == [(92, 168)]
+    assert bench.bit_intervals(70, 200, 7) == [(92, 168)]
+    assert bench.bit_intervals(70, 200, 0) == []
+    assert bench.bit_intervals(70, 128, 7) == [(92, 168)]
+    assert bench.bit_intervals(70, 127, 0) == [(132, 168)]
+
+
+@pytest.mark.parametrize("cycles, code, bit", [(70, 10, 10), (70, 10, -1), (70, 1024, 0), (0, 10, 0)])
+def test_bad_bit_intervals_raise(cycles, code, bit):
+    with pytest.raises(MeasurementError):
+        bench.bit_intervals(cycles, code, bit)
 
 
 @pytest.mark.parametrize("codes", [[], [{"mu30": 10, "mu3": 200}], [{"mu30": 0, "mu3": 0}, {"mu30": 0}], [{}]])

@@ -65,8 +65,9 @@ module sequencer_tb;
             if (cycle >= 92 && cycle < 98 + span) begin
                 want.prog = 1;
                 want.trim = 1;
-                want.bits = model_code[9:0];
                 program_cycle = (cycle < 92 + span ? cycle : 91 + span) - 92;
+                if (model_code < 128 && cycle < 92 + 40) want.bits = 10'(model_code * 8);
+                else want.bits = model_code[9:0];
                 if (model_code < 128 || program_cycle < 20) want.gm_c = 1;
                 else if (program_cycle < span - 20) want.gm_m = 1;
                 else want.gm_f = 1;
