@@ -139,13 +139,20 @@ Low-mobility error at the fast corner
   error_1u. Not fixed yet.
 
 10 nA at low mobility not settled
-  The 16 us line at code 10 and 3 cm2/Vs ends 3.7 nA low at typical (trim and
+  The 16 us line at code 10 and 3 cm2/Vs ended 3.7 nA low at typical (trim and
   column benches). The data line has to climb from vpre (0.4 V) to about 0.64 V
   before the pixel carries 10 nA, and Gm only sees the 2 mV that the DAC puts on
-  ns (10 nA times R_ns), so it drives about 120 nA into 6.5 pF and the climb
-  takes some 15 us. The plan asked for Gm times R_ns near 50 below code 100; with
-  R_ns lowered to 200 kOhm for the margin of the high-code loop it is about 12.
-  Removing the coarse level's degeneration made it no better. Not fixed yet: a
-  larger R_ns (with its reference resistor) for codes below 128 is the next step,
-  and error_10n and function_typical stay pending.
-
+  ns (10 nA times R_ns), so it drove about 90 nA into 6.5 pF and the data line
+  rose at 14 mV/us for the whole line (6.2 nA at the end, program bench at tt).
+  Removing the coarse level's degeneration raised the climb only to 18 mV/us
+  (9.0 nA). A larger R_ns below code 128, as the plan has it, would raise the
+  balancing loop's gain four times and lower the ns pole four times, and worked
+  by hand that leaves the balancing loop with no margin at the present Gm
+  levels, so it waits for the revised front. The sequencer now
+  drives the DAC with eight times the code for the first 40 cycles of the
+  program step of every code below 128. The data line then climbs at about
+  0.12 V/us and reaches the pixel's 10 nA gate voltage at the end of that
+  window, and the loop settles to the true code over the rest of the line. The
+  trim search reads its slopes from cycle 134, after the boost. The 10 nA line
+  now ends within 0.25 nA after trim at the three corners and both mobilities
+  (trim bench, schematic).

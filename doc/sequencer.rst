@@ -30,7 +30,9 @@ Hold          43 to 45        reg and ref open, then byp closes and park
 Balance       46 to 89        bal; gm_m until 69, then gm_f
 Program       92 to 91 + P    scan, prog, trim, DAC bits; gm_c for the
                               first 20 cycles, then for codes below 128 gm_c
-                              to the end, else gm_m and gm_f for the last 20
+                              to the end, else gm_m and gm_f for the last 20;
+                              codes below 128 drive the DAC with eight times
+                              the code for the first 40 cycles
 Tail          92 + P to 97 + P  scan low, Gm and the DAC still connected
 Release       98 + P to 101 + P  prog off, sense off, park and byp, then idle
 ============  ==============  =============================================
@@ -38,7 +40,18 @@ Release       98 + P to 101 + P  prog off, sense off, park and byp, then idle
 The scan is high for 10 + P cycles, which is the address time. The program step
 opens at the coarse Gm level whatever the code, because the DAC puts up to 0.2 V
 on ns at that moment and the least-degenerated level steers Gm's whole slew
-current into the data line. Gm and the DAC stay
+current into the data line.
+
+A code below 128 puts too little on ns for Gm to lift the data line from vpre
+to the pixel's threshold in time: 10 nA makes 2 mV on R_ns, and Gm then drives
+about 90 nA into the 6.5 pF line, 14 mV/us. For the first 40 cycles of the
+program step the DAC bits therefore carry the code shifted left by three bits
+(code 10 runs as 80 nA), which lifts the line at about 0.12 V/us and brings a
+low-mobility pixel to its 10 nA gate voltage by the end of the window. The loop
+then settles to the true code for the rest of the line. The shifted code always
+fits the DAC, because the code is below 128, and code 0 stays at zero.
+
+Gm and the DAC stay
 connected for six cycles after the scan falls, because the panel's gate driver
 takes 200 ns to turn the scan TFT off, and the data line precharge returns only
 after that. The minimum line period is therefore 172 cycles (8.6 us) for a short
