@@ -1,6 +1,6 @@
 # Balcor build and checks
 
-CELLS := bias reg_ota front dac level_shifter
+CELLS := bias reg_ota front dac level_shifter comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
