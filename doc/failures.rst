@@ -156,3 +156,17 @@ Low-mobility error at the fast corner
   trim search reads its slopes from cycle 134, after the boost. The 10 nA line
   now ends within 0.25 nA after trim at the three corners and both mobilities
   (trim bench, schematic).
+
+Comparator reference slow to settle
+  The first comparator drew its 1 V offset from 1 uA through 1 MOhm of rppd.
+  The reference node charged through the resistor's own capacitance (about
+  0.2 pF spread along it) and needed about 0.8 us after en, and for about 150 ns
+  the output read high while the data line was still below the threshold. The
+  offset is now 2 uA through 500 kOhm, which settles in 160 to 190 ns at the
+  three corners for 1 uA more current (comparator bench, schematic).
+
+Comparator bench stopped at ss_cold
+  The bench's ib node sat between its NMOS sink and the cell's ib switch with only
+  junction capacitance, and ngspice stopped with "timestep too small" where the
+  ramp crosses the threshold. The bench now puts 20 fF of wire on the ib line and
+  limits the ramp run to a 100 ns step.
