@@ -1,4 +1,4 @@
-Balcor level_shifter bench: delays, crossing level, edges, static current and output levels
+Balcor level_shifter bench: delays, crossing level, edges, static current, output levels and power-up state
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -29,8 +29,17 @@ xdut in inb out outb vdda vss level_shifter
 cout out vss 50f
 coutb outb vss 50f
 
+* power-up with both inputs low: vdda ramps in 10 us while vddl stays at 0
+vdda_up vdda_up 0 pwl(0 0 1u 0 11u {vdd})
+vlogic_up vddl_up 0 0
+xbuf_up in_up vss vddl_up vss sg13g2_buf_1
+xbufb_up inb_up vss vddl_up vss sg13g2_buf_1
+xup in_up inb_up out_up outb_up vdda_up vss level_shifter
+cout_up out_up vss 50f
+coutb_up outb_up vss 50f
+
 .control
-save v(in) v(out) v(outb) v(vdda) v(vddl) i(vdda)
+save v(in) v(out) v(outb) v(vdda) v(vddl) i(vdda) v(out_up) v(outb_up) i(vdda_up)
 tran 0.05n 120n
 let vhigh = v(vdda)[0]
 let vlogic = v(vddl)[0]
@@ -103,6 +112,18 @@ print out_in_high_v
 print outb_in_high_v
 print out_in_low_v
 print outb_in_low_v
+
+* state and current once vdda is up with both inputs still low
+tran 10n 30u
+meas tran l_out_up find v(out_up) at=30u
+meas tran l_outb_up find v(outb_up) at=30u
+meas tran i_up avg i(vdda_up) from=25u to=30u
+let out_both_low_v = l_out_up
+let outb_both_low_v = l_outb_up
+let static_both_low_ua = abs(i_up) * 1e6
+print out_both_low_v
+print outb_both_low_v
+print static_both_low_ua
 .endc
 
 .end

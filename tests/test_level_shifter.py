@@ -16,14 +16,16 @@ VDD_TYPICAL = 3.3
 FIGURES = ["delay_rise_ns", "delay_fall_ns", "static_ua",
            "delay_out_rise_ns", "delay_outb_fall_ns", "delay_out_fall_ns", "delay_outb_rise_ns",
            "cross_rise_pct", "cross_fall_pct", "edge_ns",
-           "out_in_high_v", "outb_in_high_v", "out_in_low_v", "outb_in_low_v"]
+           "out_in_high_v", "outb_in_high_v", "out_in_low_v", "outb_in_low_v",
+           "out_both_low_v", "outb_both_low_v", "static_both_low_ua"]
 DUT_LINE = "xdut in inb out outb vdda vss level_shifter"
 SWAPPED_LINE = "xdut in inb outb out vdda vss level_shifter"
+POWER_UP_DEVICES = ("XCpu ", "XMn5 ", "XMn6 ")
 
 
 
 def check_level_shifter(figures, vdd):
-    """List what fails the limits: delays, static current, output sense, crossing and edges."""
+    """List what fails the limits: delays, static current, output sense, power-up state, crossing and edges."""
     failures = []
 
     # the reported worst must be the later of the two outputs
@@ -43,6 +45,12 @@ def check_level_shifter(figures, vdd):
         failures.append("out does not follow in")
     if not (figures["outb_in_high_v"] <= low and figures["outb_in_low_v"] >= high):
         failures.append("outb is not the complement of in")
+
+    # with both inputs low the switch must power up open: out low, outb high, no current
+    if not (figures["out_both_low_v"] <= low and figures["outb_both_low_v"] >= high):
+        failures.append("out and outb do not power up low and high with both inputs low")
+    if not 0 <= figures["static_both_low_ua"] < 0.01:
+        failures.append(f"current with both inputs low {figures['static_both_low_ua'] * 1e3:.3g} nA is not below 10 nA")
 
     for name in ("cross_rise_pct", "cross_fall_pct"):
         if not 35 <= figures[name] <= 65:
@@ -74,10 +82,12 @@ def typical():
 
 def test_reads_typical_log():
     figures = typical()
-    assert figures["delay_rise_ns"] == pytest.approx(0.8934646)
-    assert figures["delay_fall_ns"] == pytest.approx(0.8880634)
-    assert figures["static_ua"] == pytest.approx(9.847267e-07)
+    assert figures["delay_rise_ns"] == pytest.approx(1.00611)
+    assert figures["delay_fall_ns"] == pytest.approx(1.036616)
+    assert figures["static_ua"] == pytest.approx(9.946428e-07)
     assert figures["outb_in_low_v"] == pytest.approx(3.3)
+    assert figures["out_both_low_v"] == pytest.approx(2.97186e-10)
+    assert figures["static_both_low_ua"] == pytest.approx(1.638403e-06)
 
 
 def test_garbled_value_raises():
@@ -110,7 +120,7 @@ def test_swapped_outputs_fail():
     failures = check_level_shifter(figures, VDD_TYPICAL)
     assert "out does not follow in" in failures
     assert "outb is not the complement of in" in failures
-    assert any(text.startswith("delay_rise_ns is 50.9") for text in failures)
+    assert any(text.startswith("delay_rise_ns is 51") for text in failures)
 
 
 @pytest.mark.parametrize("late", ["delay_out_rise_ns", "delay_outb_fall_ns"])
@@ -147,6 +157,24 @@ def test_one_stuck_output_names_it():
     assert check_level_shifter(figures, VDD_TYPICAL) == ["outb is not the complement of in"]
 
 
+@pytest.mark.parametrize("name, level", [("out_both_low_v", 3.3), ("outb_both_low_v", 0.0),
+                                         ("out_both_low_v", 1.65), ("outb_both_low_v", 1.65)])
+def test_wrong_or_undecided_power_up_state_fails(name, level):
+    figures = typical()
+    figures[name] = level
+    assert check_level_shifter(figures, VDD_TYPICAL) == [
+        "out and outb do not power up low and high with both inputs low"]
+
+
+def test_current_with_both_inputs_low_limit():
+    figures = typical()
+    figures["static_both_low_ua"] = 0.009
+    assert check_level_shifter(figures, VDD_TYPICAL) == []
+    figures["static_both_low_ua"] = 0.02
+    assert check_level_shifter(figures, VDD_TYPICAL) == [
+        "current with both inputs low 20 nA is not below 10 nA"]
+
+
 @pytest.mark.parametrize("level", [25.0, 75.0])
 def test_crossing_away_from_mid_rail_fails(level):
     figures = typical()
@@ -168,7 +196,8 @@ def test_bench_typical(tmp_path):
     transistors = [fields for fields in devices if "sg13_hv_nmos" in fields or "sg13_hv_pmos" in fields]
     assert 6 <= len(transistors) <= 10
     for fields in devices:
-        assert fields[0][0] in "xX" and (fields in transistors or "cparasitic" in fields), fields
+        assert fields[0][0] in "xX", fields
+        assert fields in transistors or "cparasitic" in fields or "cap_cmim" in fields, fields
 
     log = simulate(tmp_path, ROOT / "benches" / f"{CELL}.spice")
     assert check_level_shifter(read_figures(log, FIGURES), VDD_TYPICAL) == []
@@ -183,3 +212,15 @@ def test_bench_catches_swapped_outputs(tmp_path):
     failures = check_level_shifter(read_figures(simulate(tmp_path, swapped), FIGURES), VDD_TYPICAL)
     assert "out does not follow in" in failures
     assert "outb is not the complement of in" in failures
+
+
+def test_bench_catches_a_latch_without_power_up_state(tmp_path):
+    netlist = tmp_path / "build" / "netlist" / f"{CELL}.spice"
+    text = netlist_cell(CELL, tmp_path)
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(POWER_UP_DEVICES)]
+    assert len(lines) - len(kept) == len(POWER_UP_DEVICES)
+    netlist.write_text("\n".join(kept) + "\n")
+    failures = check_level_shifter(read_figures(simulate(tmp_path, ROOT / "benches" / f"{CELL}.spice"), FIGURES),
+                                   VDD_TYPICAL)
+    assert "out and outb do not power up low and high with both inputs low" in failures
