@@ -41,34 +41,35 @@ vrst rst_n_s 0 pwl(0 0 200n 0 201n {vddl})
 rrst rst_n_s rst_n 100
 
 * lines back to back at the minimum period: 1000 short, 10 long, 0 short. The first
-* line waits 10 us, because the bias takes about 6 us to settle from power-up.
-vline line_s 0 pwl(0 0 9975n 0 9976n {vddl} 10025n {vddl} 10026n 0 18575n 0 18576n {vddl} 18625n {vddl} 18626n 0 39175n 0 39176n {vddl} 39225n {vddl} 39226n 0)
+* line waits 10 us, because the bias takes about 6 us to settle from power-up, and
+* being the first after reset it regulates 3 us longer.
+vline line_s 0 pwl(0 0 9975n 0 9976n {vddl} 10025n {vddl} 10026n 0 21575n 0 21576n {vddl} 21625n {vddl} 21626n 0 42175n 0 42176n {vddl} 42225n {vddl} 42226n 0)
 rline line_s line 100
-vaddr_long addr_long_s 0 pwl(0 {vddl*0} 18500n {vddl*0} 18501n {vddl*1} 39100n {vddl*1} 39101n {vddl*0})
+vaddr_long addr_long_s 0 pwl(0 {vddl*0} 21500n {vddl*0} 21501n {vddl*1} 42100n {vddl*1} 42101n {vddl*0})
 raddr_long addr_long_s addr_long 100
-vdata0 data0_s 0 pwl(0 {vddl*0} 18500n {vddl*0} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata0 data0_s 0 pwl(0 {vddl*0} 21500n {vddl*0} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata0 data0_s data0 100
-vdata1 data1_s 0 pwl(0 {vddl*0} 18500n {vddl*0} 18501n {vddl*1} 39100n {vddl*1} 39101n {vddl*0})
+vdata1 data1_s 0 pwl(0 {vddl*0} 21500n {vddl*0} 21501n {vddl*1} 42100n {vddl*1} 42101n {vddl*0})
 rdata1 data1_s data1 100
-vdata2 data2_s 0 pwl(0 {vddl*0} 18500n {vddl*0} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata2 data2_s 0 pwl(0 {vddl*0} 21500n {vddl*0} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata2 data2_s data2 100
-vdata3 data3_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*1} 39100n {vddl*1} 39101n {vddl*0})
+vdata3 data3_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*1} 42100n {vddl*1} 42101n {vddl*0})
 rdata3 data3_s data3 100
-vdata4 data4_s 0 pwl(0 {vddl*0} 18500n {vddl*0} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata4 data4_s 0 pwl(0 {vddl*0} 21500n {vddl*0} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata4 data4_s data4 100
-vdata5 data5_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata5 data5_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata5 data5_s data5 100
-vdata6 data6_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata6 data6_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata6 data6_s data6 100
-vdata7 data7_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata7 data7_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata7 data7_s data7 100
-vdata8 data8_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata8 data8_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata8 data8_s data8 100
-vdata9 data9_s 0 pwl(0 {vddl*1} 18500n {vddl*1} 18501n {vddl*0} 39100n {vddl*0} 39101n {vddl*0})
+vdata9 data9_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata9 data9_s data9 100
 
 .option rshunt=1e12
-.tran 10n 48.2u
+.tran 10n 51.2u
 .save i(vpix) v(xbalcor.xcore.xfront.cb)
 
 .control
@@ -76,12 +77,12 @@ set num_threads=1
 run
 
 * pixel current 5 ns before Gm lets go, and Cb at the end of regulate, on every line
-meas tran i1 find i(vpix) at=18395n
-meas tran i2 find i(vpix) at=38995n
-meas tran i3 find i(vpix) at=47595n
-meas tran cb1 find v(xbalcor.xcore.xfront.cb) at=12125n
-meas tran cb2 find v(xbalcor.xcore.xfront.cb) at=20725n
-meas tran cb3 find v(xbalcor.xcore.xfront.cb) at=41325n
+meas tran i1 find i(vpix) at=21395n
+meas tran i2 find i(vpix) at=41995n
+meas tran i3 find i(vpix) at=50595n
+meas tran cb1 find v(xbalcor.xcore.xfront.cb) at=15125n
+meas tran cb2 find v(xbalcor.xcore.xfront.cb) at=23725n
+meas tran cb3 find v(xbalcor.xcore.xfront.cb) at=44325n
 
 * a line fails when its error exceeds both 2 % and 2 nA
 let code = vector(3)

@@ -43,7 +43,28 @@ connected for six cycles after the scan falls, because the panel's gate driver
 takes 200 ns to turn the scan TFT off, and the data line precharge returns only
 after that. The minimum line period is therefore 172 cycles (8.6 us) for a short
 line and 412 cycles (20.6 us) for a long one, and the column bench runs its lines
-at exactly that period.
+at exactly that period, its first line with the extension below.
+
+First line after reset
+----------------------
+
+The first line after ``rst_n`` rises regulates for 3 us longer. Its count stays
+at cycle 11, the first regulate cycle, for 60 more cycles, and every later step
+moves by those 60 cycles. At power-up Cst2 leaves Mreg's gate at vdda, and Reg
+slews its 20 pF down by about 1.5 V at about 10 uA, which takes about 3 us before
+the usual 1.6 us of settling can start. Cb stays on its replica meanwhile,
+because ``cbpre`` is still closed at cycle 11.
+
+==========  ==========  ===============  ================
+Line        Regulate    Period, short    Period, long
+==========  ==========  ===============  ================
+First       92 cycles   232 (11.6 us)    472 (23.6 us)
+Any other   32 cycles   172 (8.6 us)     412 (20.6 us)
+==========  ==========  ===============  ================
+
+The scan time does not change. A reset during a line makes the next line a
+first line again, so the panel controller must allow the longer period for the
+first line after every reset.
 
 ``reg`` and ``ref`` are SystemVerilog keywords, so the ports are named
 ``reg_switch`` and ``ref_switch``. The analog nodes keep the short names.

@@ -4,6 +4,8 @@
 // balance and program, and every phase is a comparison on the next count.
 // Each phase leaves a flop in true and complement, so the switches and
 // their dummies see glitch-free edges, and rst_n returns all of them to idle.
+// The first line after reset holds its count in regulate for a few more
+// microseconds, because Reg must first pull Mreg's gate down from vdda.
 
 `timescale 1ns/1ps
 
@@ -55,6 +57,14 @@ module sequencer (
     // the data line from vpre to the pixel's threshold.
     localparam int BOOST_CYCLES = 40;
 
+    // The first line after reset holds its count at the first regulate cycle for
+    // 60 more cycles (3 us). At power-up Cst2 leaves Mreg's gate at vdda, and Reg
+    // slews its 20 pF down by about 1.5 V at about 10 uA, which takes about 3 us
+    // before the usual 1.6 us of settling can start. Cb stays on its replica
+    // meanwhile, as cbpre is still closed at that cycle.
+    localparam int FIRST_EXTRA = 60;
+    localparam int STRETCH_AT = 11;
+
     // Idle phases, in the order of the phase vector below
     localparam logic [13:0] IDLE = 14'b01110110000000;
 
@@ -63,6 +73,8 @@ module sequencer (
     logic       line_last;
     logic       long_line;
     logic [9:0] code;
+    logic       first_line;
+    logic [5:0] stretch_left;
 
     // First cycle after the program step
     logic [8:0] program_end;
@@ -74,16 +86,20 @@ module sequencer (
     logic       start;
     logic       line_done;
     logic       next_active;
+    logic       hold;
     logic [8:0] next;
 
     assign start = !active && line && !line_last;
     assign line_done = count == program_end + 9'd8;
     assign next_active = start || (active && !line_done);
-    assign next = start ? 9'd0 : count + 9'd1;
+    assign hold = active && count == 9'(STRETCH_AT) && stretch_left != 6'd0;
+    assign next = start ? 9'd0 : hold ? count : count + 9'd1;
 
     // Cycle 0 is decoded before the new code and length reach their flops,
     // which is safe because none of its phases depend on them. line_last
     // resets high, so a line input held high through reset starts nothing.
+    // first_line stays set from reset until a line starts, so a line cut by
+    // reset is followed by another long regulate.
     // We use selects rather than if statements so that an unknown state
     // shows at the outputs in simulation instead of being hidden.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -93,12 +109,17 @@ module sequencer (
             line_last <= 1'b1;
             long_line <= 1'b0;
             code <= 10'd0;
+            first_line <= 1'b1;
+            stretch_left <= 6'd0;
         end else begin
             active <= next_active;
             count <= next;
             line_last <= line;
             long_line <= start ? addr_long : long_line;
             code <= start ? data : code;
+            first_line <= first_line && !start;
+            stretch_left <= start ? (first_line ? 6'(FIRST_EXTRA) : 6'd0)
+                          : hold ? stretch_left - 6'd1 : stretch_left;
         end
     end
 

@@ -24,10 +24,17 @@ LATENCY_LIMIT = CLOCK / 2
 SHORT_PROGRAM = 70
 LONG_PROGRAM = 310
 
-# Two lines: a short one at code 1000 and a long one at code 10
-LINES = [(10, False, 1000), (200, True, 10)]
+# Codes below 128 open the program step at eight times their value
+BOOST_CYCLES = 40
+
+# The first line after reset stays 60 more cycles at the first regulate cycle
+FIRST_EXTRA = 60
+STRETCH_AT = 11
+
+# Two lines: a short one at code 1000, the first after reset, and a long one at code 10
+LINES = [(10, False, 1000), (250, True, 10)]
 DATA_CHANGE = 5e-6
-STOP = 31e-6
+STOP = 34e-6
 
 
 def read_wrdata(path, names):
@@ -82,7 +89,7 @@ def clock_edge(index):
     return CLOCK_DELAY + index * CLOCK + EDGE / 2
 
 
-def line_edges(code, long):
+def line_edges(code, long, first=False):
     """Rising and falling cycles of the checked outputs, from the line table."""
     program = LONG_PROGRAM if long else SHORT_PROGRAM
     release = 98 + program
@@ -96,20 +103,28 @@ def line_edges(code, long):
         "p_gm_m": ([46] + ([112] if high else []), [70] + ([72 + program] if high else [])),
         "p_gm_f": ([70] + ([72 + program] if high else []), [90] + ([release] if high else [])),
     }
+    opening = code * 8 & 0x3FF if code < 128 else code
+    steps = [(92, opening), (92 + BOOST_CYCLES, code), (release, 0)]
     for bit in range(10):
-        if code >> bit & 1:
-            edges[f"p_bits{bit}"] = ([92], [release])
-            edges[f"p_bits{bit}_b"] = ([release], [92])
-        else:
-            edges[f"p_bits{bit}"] = ([], [])
-            edges[f"p_bits{bit}_b"] = ([], [])
+        rising, falling, level = [], [], 0
+        for cycle, value in steps:
+            if value >> bit & 1 != level:
+                level ^= 1
+                (rising if level else falling).append(cycle)
+        edges[f"p_bits{bit}"] = (rising, falling)
+        edges[f"p_bits{bit}_b"] = (falling, rising)
+    if first:
+        def stretch(cycle):
+            return cycle + FIRST_EXTRA if cycle > STRETCH_AT else cycle
+        edges = {name: ([stretch(c) for c in rising], [stretch(c) for c in falling])
+                 for name, (rising, falling) in edges.items()}
     return edges
 
 
 def expected_edges():
     expected = {}
-    for start, long, code in LINES:
-        for name, (rising, falling) in line_edges(code, long).items():
+    for number, (start, long, code) in enumerate(LINES):
+        for name, (rising, falling) in line_edges(code, long, first=number == 0).items():
             both = expected.setdefault(name, ([], []))
             both[0].extend(clock_edge(start + cycle) for cycle in rising)
             both[1].extend(clock_edge(start + cycle) for cycle in falling)

@@ -20,12 +20,17 @@ module sequencer_tb;
 
     always #25 clk = ~clk;
 
-    // Reference model
+    // Reference model. The first line after reset stays at table cycle 11,
+    // the first regulate cycle, for FIRST_EXTRA more cycles.
+    localparam int FIRST_EXTRA = 60;
+
     bit model_busy = 1'b0;
     int model_cycle = 0;
     bit model_long = 1'b0;
     int model_code = 0;
     bit model_line_last = 1'b1;
+    bit model_first = 1'b1;
+    bit model_stretched = 1'b0;
     int lines_short = 0;
     int lines_long = 0;
 
@@ -50,6 +55,8 @@ module sequencer_tb;
         if (model_busy) begin
             span = model_long ? 310 : 70;
             cycle = model_cycle;
+            if (model_stretched && cycle > 11)
+                cycle = cycle <= 11 + FIRST_EXTRA ? 11 : cycle - FIRST_EXTRA;
 
             if (cycle <= 9) want.scan = 1;
             if (cycle >= 19) want.cbpre = 0;
@@ -90,15 +97,19 @@ module sequencer_tb;
         if (!rst_n) begin
             model_busy = 1'b0;
             model_line_last = 1'b1;
+            model_first = 1'b1;
         end else begin
             if (model_busy) begin
                 model_cycle++;
-                if (model_cycle == (model_long ? 310 : 70) + 101) model_busy = 1'b0;
+                if (model_cycle == (model_long ? 310 : 70) + 101 + (model_stretched ? FIRST_EXTRA : 0))
+                    model_busy = 1'b0;
             end else if (line && !model_line_last) begin
                 model_busy = 1'b1;
                 model_cycle = 0;
                 model_long = addr_long;
                 model_code = data;
+                model_stretched = model_first;
+                model_first = 1'b0;
                 if (addr_long) lines_long++; else lines_short++;
             end
             model_line_last = line;
@@ -160,9 +171,9 @@ module sequencer_tb;
         data = ~code[9:0];
     endtask
 
-    task automatic line_and_wait(bit long, int code);
+    task automatic line_and_wait(bit long, int code, int extra = 0);
         pulse(long, code);
-        idle_cycles((long ? 310 : 70) + 101);
+        idle_cycles((long ? 310 : 70) + 101 + extra);
     endtask
 
     task automatic reset_mid_cycle(int hold_cycles);
@@ -179,8 +190,8 @@ module sequencer_tb;
         rst_n = 1'b1;
         idle_cycles(4);
 
-        // Single lines over the code range
-        line_and_wait(1'b0, 1000);
+        // Single lines over the code range, the first with its long regulate
+        line_and_wait(1'b0, 1000, FIRST_EXTRA);
         line_and_wait(1'b1, 10);
         line_and_wait(1'b0, 0);
         line_and_wait(1'b0, 127);
@@ -218,28 +229,39 @@ module sequencer_tb;
         pulse(1'b0, 64);
         idle_cycles(180);
 
-        // Reset during program, then during balance with line high
+        // Reset during program, then during the balance of the long first
+        // line that follows, with line high
         pulse(1'b1, 1023);
         idle_cycles(150);
         reset_mid_cycle(3);
         idle_cycles(5);
         pulse(1'b0, 129);
-        idle_cycles(60);
+        idle_cycles(60 + FIRST_EXTRA);
         line = 1'b1;
         reset_mid_cycle(2);
         idle_cycles(5);
         line = 1'b0;
         idle_cycles(2);
-        line_and_wait(1'b0, 127);
+        line_and_wait(1'b0, 127, FIRST_EXTRA);
+        idle_cycles(5);
+
+        // Only the first line after reset is stretched, and a reset during
+        // its regulate stretches the next one again
+        pulse(1'b0, 500);
+        idle_cycles(40);
+        reset_mid_cycle(2);
+        idle_cycles(5);
+        line_and_wait(1'b1, 600, FIRST_EXTRA);
+        line_and_wait(1'b0, 3);
         idle_cycles(5);
 
         // Every start the model took, and the scan time that goes with it.
-        // The two lines cut by reset had 70 and 10 scan cycles.
-        if (lines_short != 11 || lines_long != 7) begin
+        // The three lines cut by reset had 70, 10 and 10 scan cycles.
+        if (lines_short != 13 || lines_long != 8) begin
             failures++;
             $display("line count wrong: %0d short and %0d long", lines_short, lines_long);
         end
-        if (scan_cycles != 80 * lines_short + 320 * lines_long - (320 - 70) - (80 - 10)) begin
+        if (scan_cycles != 80 * lines_short + 320 * lines_long - (320 - 70) - 2 * (80 - 10)) begin
             failures++;
             $display("scan high for %0d cycles in all", scan_cycles);
         end
