@@ -78,8 +78,8 @@ Lines started before the bias had settled
   transient one, and the bias mirrors need about 6 us to settle, while the
   first line started at 1 us: Cb was recentred on a replica voltage that was
   still moving. The first line now starts at 10 us, and the trim bench waits
-  the same 10 us before its first line. The level shifters' undefined state
-  with both inputs low belongs to the start-up row, which is not built yet.
+  the same 10 us before its first line. The level shifters' state with both
+  inputs low is covered by the start-up bench (see below).
 
 d_cosim does not restart
   A second transient after reset found the sequencer dead, since Icarus is not
@@ -149,3 +149,23 @@ Low-mobility error at the fast corner
   larger R_ns (with its reference resistor) for codes below 128 is the next step,
   and error_10n and function_typical stay pending.
 
+Level shifters undefined with both inputs low
+  With vdda up before vddl, both latch nodes of every level shifter rose with
+  vdda, so out and outb both stayed low. Each PMOS switch, driven by outb, then
+  closed: Reg drove Mreg's gate with Rz bypassed, Gm drove Cb and the data line,
+  and every DAC bit split its current between NC and the dump. In the start-up
+  bench at typical this lifted NC to 1.90 V before the sequencer's reset state
+  arrived. Two series NMOS now hold h low while hb and outb are both high, and
+  2 fF from hb to vdda makes hb lead on the ramp, so every shifter powers up
+  with out low and outb high and every switch stays open. A keeper gated by hb
+  alone left a half-way state with 28 uA through the output inverter, and one
+  gated by outb alone fought Mp2 on every rising edge and moved the crossing of
+  out and outb to as much as 85 % of vdda.
+
+Start-up bench stopped where the level shifters switch
+  The start-up bench stopped with a time step too small at 16.8 us at typical
+  and 18.1 us at ss_cold, where the vddl ramp takes the five shifters whose idle
+  state is high through their switching point together. With 50 ns steps, Gear
+  and trapezoidal integration, with or without a 1 TOhm shunt on every node,
+  each failed at one corner or another. The bench now limits the step to 10 ns
+  and keeps the shunt, which costs little (218 s against 212 s at typical).

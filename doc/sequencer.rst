@@ -12,7 +12,8 @@ A line pulse that arrives while a line is running is ignored. While ``rst_n`` is
 low every output sits in the idle state, which is also the safe state of the
 switches: Reg regulates NC, A1 is parked, Cst1 tracks its reference, Cb is held at
 the sink's mid-range, the data line is precharged to vpre, the scan is low and the
-DAC dumps its whole current.
+DAC dumps its whole current. Before vddl is up, each level shifter holds its switch
+open (out low, outb high), so the switches are safe in either supply order.
 
 Timing
 ------

@@ -76,7 +76,10 @@ macro, a 48 us run taking about 21 minutes, because every edge of the analog
 broke the co-simulation (see the design failures), so the target is missed and
 the restructuring is still open. One trim run (both mobilities, the 27 C search,
 then the 10 nA and 1 nA long lines) takes about 2.7 minutes of CPU, within its
-4-minute target. The whole CI run, from a fresh clone with an empty HOME, took
+4-minute target. The start-up bench runs two macros on one sequencer, through
+both supply orders and the first line (37 us), in 3.6 to 4.2 minutes of CPU a
+run against a 1-minute target. The 25 us of power-up take about 1 minute at
+typical, and the 11 us line, with the analog clock running, takes the rest. The whole CI run, from a fresh clone with an empty HOME, took
 29 minutes on 8 cores, within the 30-minute target, though an earlier run of
 the same benches took 33; the three column runs, in parallel at the three
 corners, take 22 of them. The ngspice analysis time of every deck run of the sign-off run
