@@ -3,9 +3,8 @@
 // address length and starts one counter that runs through reset, regulate,
 // balance and program, and every phase is a comparison on the next count.
 // Each phase leaves a flop in true and complement, so the switches and
-// their dummies see glitch-free edges, and rst_n returns all of them to idle.
-// The first line after reset holds its count in regulate for a few more
-// microseconds, because Reg must first pull Mreg's gate down from vdda.
+// their dummies see glitch-free edges. rst_n returns all of them to idle and
+// makes the next line regulate 3 us longer.
 
 `timescale 1ns/1ps
 
