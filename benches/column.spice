@@ -34,9 +34,7 @@ xbalcor vdda vddl 0 ibias vcol vpre nc dl scan trim0 trim1 trim2 trim3 trim4 tri
 xpanel nc dl scan 0 pixel_source panel icol={icol} mu={pixel_mu}
 vpix pixel_source 0 0
 
-* clock, reset and the line inputs of the sequencer
-vclk clk_s 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
-rclk clk_s clk 100
+* reset and the line inputs of the sequencer, which makes its own clock
 vrst rst_n_s 0 pwl(0 0 200n 0 201n {vddl})
 rrst rst_n_s rst_n 100
 

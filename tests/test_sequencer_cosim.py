@@ -11,18 +11,21 @@ CASES = ROOT / "tests" / "cases"
 FRAGMENT = ROOT / "benches" / "sequencer_cosim.spice"
 
 VDDL = 1.2
+# The co-simulation top makes its own clock, rising on every multiple of 50 ns
 CLOCK = 50e-9
-CLOCK_DELAY = 25e-9
-# Outputs settle to idle before the first clock edge
-POWER_UP = CLOCK_DELAY
 EDGE = 2e-9
 
-# Outputs follow a clock edge through the input bridge, d_cosim and the
-# output bridge, about 3 ns in all, so half a clock still tells cycles apart.
+# Outputs follow a clock edge after d_cosim's 10 ns delay, 2 ns of digital
+# buffers and the output bridge's 1 ns ramp, so half a clock still tells
+# cycles apart.
 LATENCY_LIMIT = CLOCK / 2
 
 SHORT_PROGRAM = 70
 LONG_PROGRAM = 310
+
+# Codes below 128 run at eight times their value for the first 40 program cycles
+BOOST_CYCLES = 40
+BOOST_FACTOR = 8
 
 # Two lines: a short one at code 1000 and a long one at code 10
 LINES = [(10, False, 1000), (200, True, 10)]
@@ -78,8 +81,8 @@ def level_at(time, values, moment):
 
 
 def clock_edge(index):
-    """Time at which clock edge index crosses vddl/2."""
-    return CLOCK_DELAY + index * CLOCK + EDGE / 2
+    """Time of rising clock edge index inside the co-simulation top."""
+    return index * CLOCK
 
 
 def line_edges(code, long):
@@ -96,13 +99,20 @@ def line_edges(code, long):
         "p_gm_m": ([46] + ([112] if high else []), [70] + ([72 + program] if high else [])),
         "p_gm_f": ([70] + ([72 + program] if high else []), [90] + ([release] if high else [])),
     }
+    boost = code if high else code * BOOST_FACTOR
+    boost_end = 92 + BOOST_CYCLES
     for bit in range(10):
-        if code >> bit & 1:
-            edges[f"p_bits{bit}"] = ([92], [release])
-            edges[f"p_bits{bit}_b"] = ([release], [92])
+        during, after = boost >> bit & 1, code >> bit & 1
+        if during and after:
+            on = ([92], [release])
+        elif during:
+            on = ([92], [boost_end])
+        elif after:
+            on = ([boost_end], [release])
         else:
-            edges[f"p_bits{bit}"] = ([], [])
-            edges[f"p_bits{bit}_b"] = ([], [])
+            on = ([], [])
+        edges[f"p_bits{bit}"] = on
+        edges[f"p_bits{bit}_b"] = (on[1], on[0])
     return edges
 
 
@@ -125,7 +135,7 @@ def step(before, after, moment):
 
 
 def write_deck(folder, fragment):
-    """Bench deck around the fragment: real clock edges and two line pulses."""
+    """Bench deck around the fragment: reset, then two line pulses between clock edges."""
     first, second = LINES
     line_points = [(0, 0)]
     for start, _, _ in LINES:
@@ -133,8 +143,6 @@ def write_deck(folder, fragment):
         line_points += [(rise, 0), (rise + EDGE, VDDL), (rise + CLOCK, VDDL), (rise + CLOCK + EDGE, 0)]
 
     sources = [
-        f"vclk clk 0 pulse(0 {VDDL} {CLOCK_DELAY:.6g} {EDGE:.6g} {EDGE:.6g} "
-        f"{CLOCK / 2 - EDGE:.6g} {CLOCK:.6g})",
         f"vrst_n rst_n 0 {step(0, VDDL, 200e-9)}",
         f"vline line 0 {pwl(line_points)}",
         f"vaddr_long addr_long 0 {step(VDDL * first[1], VDDL * second[1], DATA_CHANGE)}",
@@ -144,7 +152,7 @@ def write_deck(folder, fragment):
         after = VDDL * (second[2] >> bit & 1)
         sources.append(f"vdata{bit} data{bit} 0 {step(before, after, DATA_CHANGE)}")
 
-    probes = sorted(expected_edges()) + ["p_pre", "p_park", "p_cbpre_b"]
+    probes = sorted(set(expected_edges()) | {"p_pre", "p_park", "p_cbpre_b", "p_reg_b", "p_prog_b"})
     deck = "\n".join([
         "Sequencer co-simulation check",
         f".param vddl={VDDL}",
@@ -210,10 +218,6 @@ def test_phase_edges_follow_the_table(waves):
     for name, (want_rising, want_falling) in expected_edges().items():
         rising, falling = crossings(time, waves[name], VDDL / 2)
 
-        # Skip the power-up edges, which come before the first clock
-        rising = [t for t in rising if t > POWER_UP]
-        falling = [t for t in falling if t > POWER_UP]
-
         for kind, got, want in (("rising", rising, want_rising), ("falling", falling, want_falling)):
             if len(got) != len(want):
                 problems.append(f"{name}: {len(got)} {kind} edges, expected {len(want)}")
@@ -225,13 +229,12 @@ def test_phase_edges_follow_the_table(waves):
     assert not problems, "\n".join(problems)
 
 
-def test_reset_holds_idle_before_the_first_clock(waves):
+@pytest.mark.parametrize("moment", [0, CLOCK / 2])
+def test_outputs_idle_from_the_operating_point(waves, moment):
     time = waves["time"]
-    moment = POWER_UP / 2
-    for name in ("p_reg", "p_pre", "p_park", "p_scan_b", "p_cbpre_b"):
-        want = 0 if name == "p_cbpre_b" else VDDL
-        assert level_at(time, waves[name], moment) == pytest.approx(want, abs=0.01), name
-    for name in ("p_scan", "p_prog", "p_gm_c", "p_bits9"):
+    for name in ("p_reg", "p_pre", "p_park", "p_scan_b", "p_prog_b", "p_bits0_b"):
+        assert level_at(time, waves[name], moment) == pytest.approx(VDDL, abs=0.01), name
+    for name in ("p_scan", "p_prog", "p_gm_c", "p_bits9", "p_cbpre_b", "p_reg_b"):
         assert level_at(time, waves[name], moment) == pytest.approx(0, abs=0.01), name
 
 
@@ -239,6 +242,18 @@ def test_table_scan_time_is_the_address_time():
     for long, address in ((False, 4e-6), (True, 16e-6)):
         rising, falling = line_edges(1000, long)["p_scan"]
         assert sum(f - r for r, f in zip(rising, falling)) * CLOCK == pytest.approx(address)
+
+
+def test_table_boosts_low_codes_only():
+    low = line_edges(10, True)
+    assert low["p_bits4"] == ([92], [132]) and low["p_bits6"] == ([92], [132])
+    assert low["p_bits1"] == ([132], [408]) and low["p_bits3"] == ([132], [408])
+    assert low["p_bits1_b"] == ([408], [132])
+    assert low["p_bits0"] == ([], [])
+
+    high = line_edges(1000, False)
+    assert high["p_bits3"] == ([92], [168])
+    assert high["p_bits0"] == ([], [])
 
 
 def test_wrdata_reader_and_crossings():
