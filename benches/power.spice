@@ -1,12 +1,15 @@
 Balcor power bench: two zero-data lines, supply currents less the column's
 .param icol=183e-6 pixel_mu=30
 .param vdd=3.3 vddl=1.2
-.param tc=50n t0=1u tr=1n np=70
-.param t_start={t0} t_stop={t0+344*tc} t_end={t0+346*tc}
+
+* two short lines at the minimum period, the first at t0; the window holds both
+.param t0=1u period=8.6u
+.param t_start={t0} t_stop={t0+2*period} t_end={t_stop+100n}
 
 .include spice/balcor_core.spice
 .include spice/balcor.spice
 .include benches/panel.spice
+.include benches/sequencer_cosim.spice
 
 * supplies and references, each with a source impedance
 vdda vdda 0 {vdd}
@@ -38,101 +41,24 @@ vpix pixel_source 0 0
 vwin_start win_start 0 {t_start}
 vwin_stop win_stop 0 {t_stop}
 
-* phases of two short lines at code 0, through 100 Ohm
-vp_scan s_scan 0 pwl(0 0 {t0+(0)*tc} 0 {t0+(0)*tc+tr} {vddl} {t0+(9+1)*tc} {vddl} {t0+(9+1)*tc+tr} 0 {t0+(92)*tc} 0 {t0+(92)*tc+tr} {vddl} {t0+(91+np+1)*tc} {vddl} {t0+(91+np+1)*tc+tr} 0 {t0+172*tc+(0)*tc} 0 {t0+172*tc+(0)*tc+tr} {vddl} {t0+172*tc+(9+1)*tc} {vddl} {t0+172*tc+(9+1)*tc+tr} 0 {t0+172*tc+(92)*tc} 0 {t0+172*tc+(92)*tc+tr} {vddl} {t0+172*tc+(91+np+1)*tc} {vddl} {t0+172*tc+(91+np+1)*tc+tr} 0)
-rp_scan s_scan p_scan 100
-vp_pre s_pre 0 pwl(0 {vddl} {t0+(91)*tc} {vddl} {t0+(91)*tc+tr} 0 {t0+(100+np+1)*tc} 0 {t0+(100+np+1)*tc+tr} {vddl} {t0+172*tc+(91)*tc} {vddl} {t0+172*tc+(91)*tc+tr} 0 {t0+172*tc+(100+np+1)*tc} 0 {t0+172*tc+(100+np+1)*tc+tr} {vddl})
-rp_pre s_pre p_pre 100
-vp_pre_b s_pre_b 0 pwl(0 0 {t0+(91)*tc} 0 {t0+(91)*tc+tr} {vddl} {t0+(100+np+1)*tc} {vddl} {t0+(100+np+1)*tc+tr} 0 {t0+172*tc+(91)*tc} 0 {t0+172*tc+(91)*tc+tr} {vddl} {t0+172*tc+(100+np+1)*tc} {vddl} {t0+172*tc+(100+np+1)*tc+tr} 0)
-rp_pre_b s_pre_b p_pre_b 100
-vp_cbpre s_cbpre 0 pwl(0 {vddl} {t0+(19)*tc} {vddl} {t0+(19)*tc+tr} 0 {t0+(100+np+1)*tc} 0 {t0+(100+np+1)*tc+tr} {vddl} {t0+172*tc+(19)*tc} {vddl} {t0+172*tc+(19)*tc+tr} 0 {t0+172*tc+(100+np+1)*tc} 0 {t0+172*tc+(100+np+1)*tc+tr} {vddl})
-rp_cbpre s_cbpre p_cbpre 100
-vp_cbpre_b s_cbpre_b 0 pwl(0 0 {t0+(19)*tc} 0 {t0+(19)*tc+tr} {vddl} {t0+(100+np+1)*tc} {vddl} {t0+(100+np+1)*tc+tr} 0 {t0+172*tc+(19)*tc} 0 {t0+172*tc+(19)*tc+tr} {vddl} {t0+172*tc+(100+np+1)*tc} {vddl} {t0+172*tc+(100+np+1)*tc+tr} 0)
-rp_cbpre_b s_cbpre_b p_cbpre_b 100
-vp_reg s_reg 0 pwl(0 {vddl} {t0+(43)*tc} {vddl} {t0+(43)*tc+tr} 0 {t0+(100+np+1)*tc} 0 {t0+(100+np+1)*tc+tr} {vddl} {t0+172*tc+(43)*tc} {vddl} {t0+172*tc+(43)*tc+tr} 0 {t0+172*tc+(100+np+1)*tc} 0 {t0+172*tc+(100+np+1)*tc+tr} {vddl})
-rp_reg s_reg p_reg 100
-vp_reg_b s_reg_b 0 pwl(0 0 {t0+(43)*tc} 0 {t0+(43)*tc+tr} {vddl} {t0+(100+np+1)*tc} {vddl} {t0+(100+np+1)*tc+tr} 0 {t0+172*tc+(43)*tc} 0 {t0+172*tc+(43)*tc+tr} {vddl} {t0+172*tc+(100+np+1)*tc} {vddl} {t0+172*tc+(100+np+1)*tc+tr} 0)
-rp_reg_b s_reg_b p_reg_b 100
-vp_byp s_byp 0 pwl(0 0 {t0+(44)*tc} 0 {t0+(44)*tc+tr} {vddl} {t0+(99+np+1)*tc} {vddl} {t0+(99+np+1)*tc+tr} 0 {t0+172*tc+(44)*tc} 0 {t0+172*tc+(44)*tc+tr} {vddl} {t0+172*tc+(99+np+1)*tc} {vddl} {t0+172*tc+(99+np+1)*tc+tr} 0)
-rp_byp s_byp p_byp 100
-vp_byp_b s_byp_b 0 pwl(0 {vddl} {t0+(44)*tc} {vddl} {t0+(44)*tc+tr} 0 {t0+(99+np+1)*tc} 0 {t0+(99+np+1)*tc+tr} {vddl} {t0+172*tc+(44)*tc} {vddl} {t0+172*tc+(44)*tc+tr} 0 {t0+172*tc+(99+np+1)*tc} 0 {t0+172*tc+(99+np+1)*tc+tr} {vddl})
-rp_byp_b s_byp_b p_byp_b 100
-vp_ref s_ref 0 pwl(0 {vddl} {t0+(43)*tc} {vddl} {t0+(43)*tc+tr} 0 {t0+(100+np+1)*tc} 0 {t0+(100+np+1)*tc+tr} {vddl} {t0+172*tc+(43)*tc} {vddl} {t0+172*tc+(43)*tc+tr} 0 {t0+172*tc+(100+np+1)*tc} 0 {t0+172*tc+(100+np+1)*tc+tr} {vddl})
-rp_ref s_ref p_ref 100
-vp_ref_b s_ref_b 0 pwl(0 0 {t0+(43)*tc} 0 {t0+(43)*tc+tr} {vddl} {t0+(100+np+1)*tc} {vddl} {t0+(100+np+1)*tc+tr} 0 {t0+172*tc+(43)*tc} 0 {t0+172*tc+(43)*tc+tr} {vddl} {t0+172*tc+(100+np+1)*tc} {vddl} {t0+172*tc+(100+np+1)*tc+tr} 0)
-rp_ref_b s_ref_b p_ref_b 100
-vp_park s_park 0 pwl(0 {vddl} {t0+(44)*tc} {vddl} {t0+(44)*tc+tr} 0 {t0+(99+np+1)*tc} 0 {t0+(99+np+1)*tc+tr} {vddl} {t0+172*tc+(44)*tc} {vddl} {t0+172*tc+(44)*tc+tr} 0 {t0+172*tc+(99+np+1)*tc} 0 {t0+172*tc+(99+np+1)*tc+tr} {vddl})
-rp_park s_park p_park 100
-vp_park_b s_park_b 0 pwl(0 0 {t0+(44)*tc} 0 {t0+(44)*tc+tr} {vddl} {t0+(99+np+1)*tc} {vddl} {t0+(99+np+1)*tc+tr} 0 {t0+172*tc+(44)*tc} 0 {t0+172*tc+(44)*tc+tr} {vddl} {t0+172*tc+(99+np+1)*tc} {vddl} {t0+172*tc+(99+np+1)*tc+tr} 0)
-rp_park_b s_park_b p_park_b 100
-vp_sense s_sense 0 pwl(0 0 {t0+(45)*tc} 0 {t0+(45)*tc+tr} {vddl} {t0+(98+np+1)*tc} {vddl} {t0+(98+np+1)*tc+tr} 0 {t0+172*tc+(45)*tc} 0 {t0+172*tc+(45)*tc+tr} {vddl} {t0+172*tc+(98+np+1)*tc} {vddl} {t0+172*tc+(98+np+1)*tc+tr} 0)
-rp_sense s_sense p_sense 100
-vp_sense_b s_sense_b 0 pwl(0 {vddl} {t0+(45)*tc} {vddl} {t0+(45)*tc+tr} 0 {t0+(98+np+1)*tc} 0 {t0+(98+np+1)*tc+tr} {vddl} {t0+172*tc+(45)*tc} {vddl} {t0+172*tc+(45)*tc+tr} 0 {t0+172*tc+(98+np+1)*tc} 0 {t0+172*tc+(98+np+1)*tc+tr} {vddl})
-rp_sense_b s_sense_b p_sense_b 100
-vp_bal s_bal 0 pwl(0 0 {t0+(46)*tc} 0 {t0+(46)*tc+tr} {vddl} {t0+(89+1)*tc} {vddl} {t0+(89+1)*tc+tr} 0 {t0+172*tc+(46)*tc} 0 {t0+172*tc+(46)*tc+tr} {vddl} {t0+172*tc+(89+1)*tc} {vddl} {t0+172*tc+(89+1)*tc+tr} 0)
-rp_bal s_bal p_bal 100
-vp_bal_b s_bal_b 0 pwl(0 {vddl} {t0+(46)*tc} {vddl} {t0+(46)*tc+tr} 0 {t0+(89+1)*tc} 0 {t0+(89+1)*tc+tr} {vddl} {t0+172*tc+(46)*tc} {vddl} {t0+172*tc+(46)*tc+tr} 0 {t0+172*tc+(89+1)*tc} 0 {t0+172*tc+(89+1)*tc+tr} {vddl})
-rp_bal_b s_bal_b p_bal_b 100
-vp_prog s_prog 0 pwl(0 0 {t0+(92)*tc} 0 {t0+(92)*tc+tr} {vddl} {t0+(97+np+1)*tc} {vddl} {t0+(97+np+1)*tc+tr} 0 {t0+172*tc+(92)*tc} 0 {t0+172*tc+(92)*tc+tr} {vddl} {t0+172*tc+(97+np+1)*tc} {vddl} {t0+172*tc+(97+np+1)*tc+tr} 0)
-rp_prog s_prog p_prog 100
-vp_prog_b s_prog_b 0 pwl(0 {vddl} {t0+(92)*tc} {vddl} {t0+(92)*tc+tr} 0 {t0+(97+np+1)*tc} 0 {t0+(97+np+1)*tc+tr} {vddl} {t0+172*tc+(92)*tc} {vddl} {t0+172*tc+(92)*tc+tr} 0 {t0+172*tc+(97+np+1)*tc} 0 {t0+172*tc+(97+np+1)*tc+tr} {vddl})
-rp_prog_b s_prog_b p_prog_b 100
-vp_trim s_trim 0 pwl(0 0 {t0+(92)*tc} 0 {t0+(92)*tc+tr} {vddl} {t0+(97+np+1)*tc} {vddl} {t0+(97+np+1)*tc+tr} 0 {t0+172*tc+(92)*tc} 0 {t0+172*tc+(92)*tc+tr} {vddl} {t0+172*tc+(97+np+1)*tc} {vddl} {t0+172*tc+(97+np+1)*tc+tr} 0)
-rp_trim s_trim p_trim 100
-vp_trim_b s_trim_b 0 pwl(0 {vddl} {t0+(92)*tc} {vddl} {t0+(92)*tc+tr} 0 {t0+(97+np+1)*tc} 0 {t0+(97+np+1)*tc+tr} {vddl} {t0+172*tc+(92)*tc} {vddl} {t0+172*tc+(92)*tc+tr} 0 {t0+172*tc+(97+np+1)*tc} 0 {t0+172*tc+(97+np+1)*tc+tr} {vddl})
-rp_trim_b s_trim_b p_trim_b 100
-vp_gm_c s_gm_c 0 pwl(0 0 {t0+(92)*tc} 0 {t0+(92)*tc+tr} {vddl} {t0+(97+np+1)*tc} {vddl} {t0+(97+np+1)*tc+tr} 0 {t0+172*tc+(92)*tc} 0 {t0+172*tc+(92)*tc+tr} {vddl} {t0+172*tc+(97+np+1)*tc} {vddl} {t0+172*tc+(97+np+1)*tc+tr} 0)
-rp_gm_c s_gm_c p_gm_c 100
-vp_gm_c_b s_gm_c_b 0 pwl(0 {vddl} {t0+(92)*tc} {vddl} {t0+(92)*tc+tr} 0 {t0+(97+np+1)*tc} 0 {t0+(97+np+1)*tc+tr} {vddl} {t0+172*tc+(92)*tc} {vddl} {t0+172*tc+(92)*tc+tr} 0 {t0+172*tc+(97+np+1)*tc} 0 {t0+172*tc+(97+np+1)*tc+tr} {vddl})
-rp_gm_c_b s_gm_c_b p_gm_c_b 100
-vp_gm_m s_gm_m 0 pwl(0 0 {t0+(46)*tc} 0 {t0+(46)*tc+tr} {vddl} {t0+(69+1)*tc} {vddl} {t0+(69+1)*tc+tr} 0 {t0+172*tc+(46)*tc} 0 {t0+172*tc+(46)*tc+tr} {vddl} {t0+172*tc+(69+1)*tc} {vddl} {t0+172*tc+(69+1)*tc+tr} 0)
-rp_gm_m s_gm_m p_gm_m 100
-vp_gm_m_b s_gm_m_b 0 pwl(0 {vddl} {t0+(46)*tc} {vddl} {t0+(46)*tc+tr} 0 {t0+(69+1)*tc} 0 {t0+(69+1)*tc+tr} {vddl} {t0+172*tc+(46)*tc} {vddl} {t0+172*tc+(46)*tc+tr} 0 {t0+172*tc+(69+1)*tc} 0 {t0+172*tc+(69+1)*tc+tr} {vddl})
-rp_gm_m_b s_gm_m_b p_gm_m_b 100
-vp_gm_f s_gm_f 0 pwl(0 0 {t0+(70)*tc} 0 {t0+(70)*tc+tr} {vddl} {t0+(89+1)*tc} {vddl} {t0+(89+1)*tc+tr} 0 {t0+172*tc+(70)*tc} 0 {t0+172*tc+(70)*tc+tr} {vddl} {t0+172*tc+(89+1)*tc} {vddl} {t0+172*tc+(89+1)*tc+tr} 0)
-rp_gm_f s_gm_f p_gm_f 100
-vp_gm_f_b s_gm_f_b 0 pwl(0 {vddl} {t0+(70)*tc} {vddl} {t0+(70)*tc+tr} 0 {t0+(89+1)*tc} 0 {t0+(89+1)*tc+tr} {vddl} {t0+172*tc+(70)*tc} {vddl} {t0+172*tc+(70)*tc+tr} 0 {t0+172*tc+(89+1)*tc} 0 {t0+172*tc+(89+1)*tc+tr} {vddl})
-rp_gm_f_b s_gm_f_b p_gm_f_b 100
-vp_bits0 s_bits0 0 0
-rp_bits0 s_bits0 p_bits0 100
-vp_bits0_b s_bits0_b 0 {vddl}
-rp_bits0_b s_bits0_b p_bits0_b 100
-vp_bits1 s_bits1 0 0
-rp_bits1 s_bits1 p_bits1 100
-vp_bits1_b s_bits1_b 0 {vddl}
-rp_bits1_b s_bits1_b p_bits1_b 100
-vp_bits2 s_bits2 0 0
-rp_bits2 s_bits2 p_bits2 100
-vp_bits2_b s_bits2_b 0 {vddl}
-rp_bits2_b s_bits2_b p_bits2_b 100
-vp_bits3 s_bits3 0 0
-rp_bits3 s_bits3 p_bits3 100
-vp_bits3_b s_bits3_b 0 {vddl}
-rp_bits3_b s_bits3_b p_bits3_b 100
-vp_bits4 s_bits4 0 0
-rp_bits4 s_bits4 p_bits4 100
-vp_bits4_b s_bits4_b 0 {vddl}
-rp_bits4_b s_bits4_b p_bits4_b 100
-vp_bits5 s_bits5 0 0
-rp_bits5 s_bits5 p_bits5 100
-vp_bits5_b s_bits5_b 0 {vddl}
-rp_bits5_b s_bits5_b p_bits5_b 100
-vp_bits6 s_bits6 0 0
-rp_bits6 s_bits6 p_bits6 100
-vp_bits6_b s_bits6_b 0 {vddl}
-rp_bits6_b s_bits6_b p_bits6_b 100
-vp_bits7 s_bits7 0 0
-rp_bits7 s_bits7 p_bits7 100
-vp_bits7_b s_bits7_b 0 {vddl}
-rp_bits7_b s_bits7_b p_bits7_b 100
-vp_bits8 s_bits8 0 0
-rp_bits8 s_bits8 p_bits8 100
-vp_bits8_b s_bits8_b 0 {vddl}
-rp_bits8_b s_bits8_b p_bits8_b 100
-vp_bits9 s_bits9 0 0
-rp_bits9 s_bits9 p_bits9 100
-vp_bits9_b s_bits9_b 0 {vddl}
-rp_bits9_b s_bits9_b p_bits9_b 100
+* sequencer inputs: reset released at 200 ns, a line pulse between clock
+* edges for each line, code 0 and the short address as static levels
+vrst rst_n_s 0 pwl(0 0 200n 0 201n {vddl})
+rrst rst_n_s rst_n 100
+vline line_s 0 pwl(0 0 {t0-25n} 0 {t0-24n} {vddl} {t0+25n} {vddl} {t0+26n} 0
++ {t0+period-25n} 0 {t0+period-24n} {vddl} {t0+period+25n} {vddl} {t0+period+26n} 0)
+rline line_s line 100
+vaddr_long addr_long 0 0
+vdata0 data0 0 0
+vdata1 data1 0 0
+vdata2 data2 0 0
+vdata3 data3 0 0
+vdata4 data4 0 0
+vdata5 data5 0 0
+vdata6 data6 0 0
+vdata7 data7 0 0
+vdata8 data8 0 0
+vdata9 data9 0 0
 
 .option rshunt=1e12
 .tran 10n {t_end}
