@@ -83,8 +83,9 @@ Lines started before the bias had settled
 
 d_cosim does not restart
   A second transient after reset found the sequencer dead, since Icarus is not
-  restarted. The column bench therefore runs two macros, one per mobility, on
-  the same sequencer in one transient.
+  restarted. The column bench therefore ran two macros, one per mobility, on
+  the same sequencer in one transient. It now runs one macro at the row's
+  mobility, and each run is its own ngspice process.
 
 Reg OTA tail twice its folding current
   At ff_hot every loop bench read a loop gain below one. The tail mirror of the
@@ -102,7 +103,8 @@ Sequencer clock in the event domain
   Making the 20 MHz clock with an XSPICE oscillator instead of an analog source
   halved the CPU of a line, but ngspice then rejected time steps after digital
   events that Icarus had already taken, and the run stopped with a time
-  reversal in the co-simulation. The clock is an analog source again.
+  reversal in the co-simulation. The clock went back to an analog source, and
+  is now made inside the co-simulated Verilog (see below).
 
 Trim worked backwards, with steps twice the plan's
   The first trim bench found that a higher code programmed less current: the
@@ -149,3 +151,52 @@ Low-mobility error at the fast corner
   larger R_ns (with its reference resistor) for codes below 128 is the next step,
   and error_10n and function_typical stay pending.
 
+Column bench dominated by the analog clock
+  The column bench cost 5.4 s of CPU per simulated microsecond for one macro
+  at typical, against 2.3 to 2.9 s for the program bench, because every edge of
+  the analog 20 MHz clock set breakpoints and crossed into d_cosim. The
+  co-simulation top now makes the clock with a Verilog delay, and the bench
+  costs 2.4 s per microsecond.
+
+Inverting output bridge steps
+  To let the operating point see the idle state, the first version made the
+  partner of each phase with a dac_bridge whose out_high (0) is below its
+  out_low (vddl). Such a bridge does not ramp but steps, and the column bench
+  stopped with a time step too small at the first of those edges. The pairs are
+  now made by a digital buffer and inverter ahead of one ordinary bridge.
+
+Time reversal with the clock inside the Verilog
+  With d_cosim's default delay of 1 ns, a phase that changed inside a longer
+  analog step made d_cosim shorten that step after Icarus had already passed
+  it. When the shortened step then failed to converge, ngspice went back behind
+  Icarus, which printed a time reversal at 12.2 us. The delay is now 10 ns, the
+  benches' largest step, so every output passes on without shortening a step.
+
+Phase edges stopped the transient
+  Without the analog clock the solver reached some phase edges in one long step,
+  and the column bench stopped there with a time step too small, at the level
+  shifters of reg and ref at typical and 30 cm2/Vs, or at a DAC bit where the
+  boost of a low code ends. Every smaller step failed as well, and which edge
+  failed changed with the step history. Each phase now passes 100 Ohm, as in
+  the benches with PWL phases, and a marker bridge puts breakpoints 2 ns and
+  1 ns ahead of every phase edge, as the clock's own edges did before.
+
+XSPICE devices set trtol to 1
+  ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
+  device is present, so the program bench through d_cosim took about 1.4 times
+  the CPU of its PWL version. Setting it back to 7 (xtrtol) brought the CPU
+  back, but the program and column benches then stopped with a time step too
+  small at the program step's first edge at ff_hot. The benches with the
+  sequencer keep trtol at 1, and their figures at 1 uA move by under 0.01 %
+  against the PWL runs at 7 (0.08 % at 10 nA).
+
+Column bench started with the pixel on
+  d_cosim holds every output low until Icarus runs, so the column bench solved
+  its operating point with every phase low and both inputs of each level
+  shifter low. The pixel then carried about 7 uA until the first line's reset,
+  and that line balanced a different column than later ones. The co-simulation
+  top now passes out only the member of each pair that is low at idle, and the
+  operating point sees the idle state. The first line now matches the program
+  bench within 0.01 nA. Because Cb is not fully recentred (sink_recentred), the
+  10 nA line that follows moved by 0.18 nA at 30 cm2/Vs and Cb's spread fell
+  from 219 to 121 mV.

@@ -20,20 +20,22 @@ Timing
 Times are clock cycles of 50 ns from the edge that starts the line. P is 70 for a
 4 us address time and 310 for 16 us.
 
-============  ==============  =============================================
-Step          Cycles          Phases
-============  ==============  =============================================
-Reset         0 to 9          scan, pre, cbpre, reg, ref, park
-Regulate      11 to 42        reg, ref, park, pre; cbpre until 18
-Hold          43 to 45        reg and ref open, then byp closes and park
-                              opens, then sense closes
-Balance       46 to 89        bal; gm_m until 69, then gm_f
-Program       92 to 91 + P    scan, prog, trim, DAC bits; gm_c for the
-                              first 20 cycles, then for codes below 128 gm_c
-                              to the end, else gm_m and gm_f for the last 20
-Tail          92 + P to 97 + P  scan low, Gm and the DAC still connected
+============  =================  =============================================
+Step          Cycles             Phases
+============  =================  =============================================
+Reset         0 to 9             scan, pre, cbpre, reg, ref, park
+Regulate      11 to 42           reg, ref, park, pre; cbpre until 18
+Hold          43 to 45           reg and ref open, then byp closes and park
+                                 opens, then sense closes
+Balance       46 to 89           bal; gm_m until 69, then gm_f
+Program       92 to 91 + P       scan, prog, trim, DAC bits (codes below 128
+                                 at eight times their value for the first 40
+                                 cycles); gm_c for the first 20 cycles, then
+                                 for codes below 128 gm_c to the end, else
+                                 gm_m and gm_f for the last 20
+Tail          92 + P to 97 + P   scan low, Gm and the DAC still connected
 Release       98 + P to 101 + P  prog off, sense off, park and byp, then idle
-============  ==============  =============================================
+============  =================  =============================================
 
 The scan is high for 10 + P cycles, which is the address time. The program step
 opens at the coarse Gm level whatever the code, because the DAC puts up to 0.2 V
@@ -47,3 +49,63 @@ at exactly that period.
 
 ``reg`` and ``ref`` are SystemVerilog keywords, so the ports are named
 ``reg_switch`` and ``ref_switch``. The analog nodes keep the short names.
+
+Co-simulation
+-------------
+
+In the transistor benches Icarus runs the sequencer inside ngspice through
+d_cosim. The co-simulation top (``rtl/sequencer_cosim.sv``) wraps the product
+module unchanged and makes the 20 MHz clock itself, rising on every multiple of
+50 ns. No clock edge reaches the analog solver, because d_cosim cuts an analog
+step only when one of its outputs changes, which happens a few times per line.
+The bench drives ``rst_n``, ``line``, ``addr_long`` and ``data`` through
+adc_bridge at vddl/2. A line pulse should change between clock edges, and the
+line starts on the next rising edge (a pulse rising at 9975 ns starts a line at
+10 us).
+
+d_cosim holds every output low until Icarus has run, and ngspice solves the
+operating point in that state. The top therefore passes out only the member of
+each pair that is low at idle, and the bench fragment
+(``benches/sequencer_cosim.spice``) makes the pair from it with a digital
+buffer and an inverter of equal delay, one dac_bridge with 1 ns edges at vddl,
+and 100 Ohm per phase. The operating point then sees every switch in its idle
+state.
+
+======================================================  =========================
+Outputs of the top                                      Analog pair (each ``x``)
+======================================================  =========================
+``scan``, ``byp``, ``sense``, ``bal``, ``prog``,         p_x and p_x_b
+``trim``, ``gm_c``, ``gm_m``, ``gm_f``, ``bits[9:0]``
+``pre_b``, ``cbpre_b``, ``reg_switch_b``,                p_x_b and p_x
+``ref_switch_b``, ``park_b``
+======================================================  =========================
+
+A phase starts to move 12 ns after its clock edge: 10 ns of d_cosim delay and
+2 ns in the digital buffers. The delay equals the benches' largest time step
+(10 ns), so d_cosim never has to shorten a step that has already been taken. A
+marker bridge, driven straight from d_cosim, puts breakpoints 2 ns and 1 ns
+ahead of every phase edge, so the solver reaches each edge in a short step. The
+program bench reads the pixel 5 ns before the prog phase falls on the
+waveform, so the latency does not enter its figures.
+
+Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
+and the benches with the sequencer keep that. Their figures therefore differ
+slightly from a run with PWL phases at the default trtol of 7.
+
+The figures below come from ``signoff sim`` runs of the schematic at the typical
+corner (ngspice analysis time, one thread), before and after the clock moved
+into the Verilog. Before, the column bench took the clock from an analog pulse
+source and the program and power benches took their phases from PWL sources.
+
+=======================  ==========  ================  =================
+Bench                    Simulated   CPU before        CPU after
+=======================  ==========  ================  =================
+column (one macro)       48.2 us     5.4 s/us (260 s)  2.4 s/us (114 s)
+program (one line)       9.7 us      2.3 to 2.9 s/us   3.4 to 3.7 s/us
+power (two lines)        18.3 us     2.3 to 2.5 s/us   3.3 to 3.4 s/us
+=======================  ==========  ================  =================
+
+The column bench costs 2.2 to 2.3 s/us at ss_cold and ff_hot. The program and
+power benches are slower than with PWL phases only because of trtol: the program
+bench with PWL phases at trtol 1 takes the same time, and its four figures
+(codes 1000 and 10 at both mobilities) agree with the sequencer's within 0.01 nA.

@@ -67,20 +67,23 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 
 ## Simulation cost
 
-The whole circuit, with every phase through its kit buffer and level shifter,
-costs about 6 s of CPU per simulated microsecond in the program bench (one macro,
-phases from PWL sources), against a target of 2 s. The column bench runs two
-macros on one sequencer in d_cosim and costs about 13 s per microsecond for each
-macro, a 48 us run taking about 21 minutes, because every edge of the analog
-20 MHz clock forces a time step. A clock made in the event domain halved that but
-broke the co-simulation (see the design failures), so the target is missed and
-the restructuring is still open. One trim run (both mobilities, the 27 C search,
+The sequencer's 20 MHz clock is made inside the co-simulated Verilog, so no
+clock edge reaches the analog solver. In `signoff sim` runs of the schematic at
+the typical corner, the whole circuit (one macro, every phase through its kit
+buffer and level shifter) costs 2.4 s of CPU per simulated microsecond in the
+column bench, against 5.4 s while the clock came from an analog source, and 2.2
+to 2.3 s at ss_cold and ff_hot. The target is 2 s. The program and power
+benches now take their phases from the sequencer as well and cost 3.3 to 3.7 s
+per microsecond, against 2.3 to 2.9 s with PWL phases, because ngspice lowers
+trtol from 7 to 1 for the whole circuit whenever XSPICE devices are present
+(see Sequencer, Co-simulation). One trim run (both mobilities, the 27 C search,
 then the 10 nA and 1 nA long lines) takes about 2.7 minutes of CPU, within its
-4-minute target. The whole CI run, from a fresh clone with an empty HOME, took
-29 minutes on 8 cores, within the 30-minute target, though an earlier run of
-the same benches took 33; the three column runs, in parallel at the three
-corners, take 22 of them. The ngspice analysis time of every deck run of the sign-off run
-named above, by bench (the command benches print their own `cpu_s`):
+4-minute target. The CI run named above predates the clock's move. It took 29
+minutes on 8 cores from a fresh clone with an empty HOME, within the 30-minute
+target, though an earlier run of the same benches took 33, and its three column
+runs, then two macros each on an analog clock, took 22 of them. The ngspice
+analysis time of every deck run of that sign-off run, by bench (the command
+benches print their own `cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
