@@ -50,10 +50,6 @@ vpix_b pixel_b 0 0
 
 * sequencer inputs: one short line at code 1000, seen at the clock edge at 26 us
 * The line waits 6 us after both supplies are up, as the bias needs about that to settle.
-* The clock starts just before reset ends, because its edges would only cost time steps
-* during the ramps.
-vclk clk_s 0 pulse(0 {vddl} 24.5u 1n 1n 24n 50n)
-rclk clk_s clk 100
 vrst rst_n_s 0 pwl(0 0 25.01u 0 25.011u {vddl})
 rrst rst_n_s rst_n 100
 vline line_s 0 pwl(0 0 25.975u 0 25.976u {vddl} 26.025u {vddl} 26.026u 0)
