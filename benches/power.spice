@@ -1,10 +1,11 @@
-Balcor power bench: two zero-data lines, supply currents less the column's
+Balcor power bench: zero-data lines, supply currents less the column's
 .param icol=183e-6 pixel_mu=30
 .param vdd=3.3 vddl=1.2
 
-* two short lines at the minimum period, the first at t0; the window holds both
-.param t0=1u period=8.6u
-.param t_start={t0} t_stop={t0+2*period} t_end={t_stop+100n}
+* The first line after reset regulates 3 us longer, so it only leads in, and the
+* window holds the two short lines that follow it at the minimum period.
+.param t0=1u period=8.6u first={period+3u}
+.param t_start={t0+first} t_stop={t_start+2*period} t_end={t_stop+100n}
 
 .include spice/balcor_core.spice
 .include spice/balcor.spice
@@ -46,7 +47,8 @@ vwin_stop win_stop 0 {t_stop}
 vrst rst_n_s 0 pwl(0 0 200n 0 201n {vddl})
 rrst rst_n_s rst_n 100
 vline line_s 0 pwl(0 0 {t0-25n} 0 {t0-24n} {vddl} {t0+25n} {vddl} {t0+26n} 0
-+ {t0+period-25n} 0 {t0+period-24n} {vddl} {t0+period+25n} {vddl} {t0+period+26n} 0)
++ {t_start-25n} 0 {t_start-24n} {vddl} {t_start+25n} {vddl} {t_start+26n} 0
++ {t_start+period-25n} 0 {t_start+period-24n} {vddl} {t_start+period+25n} {vddl} {t_start+period+26n} 0)
 rline line_s line 100
 vaddr_long addr_long 0 0
 vdata0 data0 0 0

@@ -3,8 +3,9 @@ Balcor program bench: one line at the row's code, Icol and mobility
 .param vdd=3.3 vddl=1.2
 
 * one line starting at t0, which runs for its minimum period (the address
-* time plus 4.6 us); the run stops 100 ns after it
-.param t0=1u t_end={t0+(t_addr_us+4.7)*1e-6}
+* time plus 4.6 us, and 3 us more as the first line after reset); the run
+* stops 100 ns after it
+.param t0=1u t_end={t0+(t_addr_us+7.7)*1e-6}
 .param long_line={t_addr_us > 4 ? 1 : 0}
 .param b0={floor(data_code/1)-2*floor(data_code/2)}
 .param b1={floor(data_code/2)-2*floor(data_code/4)}
