@@ -20,7 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $@.log 2>&1
-	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no netlist for $*"; exit 1; }
+
+# front's sub-sheets are netlisted into front.spice
+build/netlist/front.spice: $(wildcard xschem/front_*.sch xschem/front_*.sym)
 
 build/tft.osdi: models/tft.va
 	@mkdir -p $(@D)

@@ -45,7 +45,7 @@ C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=CT0 model=cap_cmim w=1.83u l=1.83u 
 T {CT0 1.83u x 1.83u
 unit trim
 step, 5 fF} 575 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 500 320 0 0 {name=xbit0}
+C {xschem/front_trim_bit.sym} 500 320 0 0 {name=xbit0}
 C {lab_pin.sym} 600 300 0 1 {name=l4 lab=vdda}
 C {lab_pin.sym} 600 480 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 480 390 0 0 {name=l6 lab=trm}
@@ -54,7 +54,7 @@ C {ipin.sym} 480 360 0 0 {name=p8 lab=trim0}
 C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CT1 model=cap_cmim w=1.83u l=3.66u m=1 spiceprefix=X hide_texts=true}
 T {CT1 1.83u x 3.66u
 2 units} 815 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 740 320 0 0 {name=xbit1}
+C {xschem/front_trim_bit.sym} 740 320 0 0 {name=xbit1}
 C {lab_pin.sym} 840 300 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 840 480 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 720 390 0 0 {name=l10 lab=trm}
@@ -63,7 +63,7 @@ C {ipin.sym} 720 360 0 0 {name=p9 lab=trim1}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CT2 model=cap_cmim w=3.66u l=3.66u m=1 spiceprefix=X hide_texts=true}
 T {CT2 3.66u x 3.66u
 4 units} 1055 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 980 320 0 0 {name=xbit2}
+C {xschem/front_trim_bit.sym} 980 320 0 0 {name=xbit2}
 C {lab_pin.sym} 1080 300 0 1 {name=l12 lab=vdda}
 C {lab_pin.sym} 1080 480 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 960 390 0 0 {name=l14 lab=trm}
@@ -72,7 +72,7 @@ C {ipin.sym} 960 360 0 0 {name=p10 lab=trim2}
 C {sg13g2_pr/cap_cmim.sym} 1280 230 0 0 {name=CT3 model=cap_cmim w=3.66u l=7.32u m=1 spiceprefix=X hide_texts=true}
 T {CT3 3.66u x 7.32u
 8 units} 1295 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 1220 320 0 0 {name=xbit3}
+C {xschem/front_trim_bit.sym} 1220 320 0 0 {name=xbit3}
 C {lab_pin.sym} 1320 300 0 1 {name=l16 lab=vdda}
 C {lab_pin.sym} 1320 480 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1200 390 0 0 {name=l18 lab=trm}
@@ -81,7 +81,7 @@ C {ipin.sym} 1200 360 0 0 {name=p11 lab=trim3}
 C {sg13g2_pr/cap_cmim.sym} 1520 230 0 0 {name=CT4 model=cap_cmim w=7.32u l=7.32u m=1 spiceprefix=X hide_texts=true}
 T {CT4 7.32u x 7.32u
 16 units} 1535 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 1460 320 0 0 {name=xbit4}
+C {xschem/front_trim_bit.sym} 1460 320 0 0 {name=xbit4}
 C {lab_pin.sym} 1560 300 0 1 {name=l20 lab=vdda}
 C {lab_pin.sym} 1560 480 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1440 390 0 0 {name=l22 lab=trm}
@@ -90,7 +90,7 @@ C {ipin.sym} 1440 360 0 0 {name=p12 lab=trim4}
 C {sg13g2_pr/cap_cmim.sym} 1760 230 0 0 {name=CT5 model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
 T {CT5 7.32u x 14.64u
 32 units} 1775 215 0 0 0.2 0.2 {}
-C {front_trim_bit.sym} 1700 320 0 0 {name=xbit5}
+C {xschem/front_trim_bit.sym} 1700 320 0 0 {name=xbit5}
 C {lab_pin.sym} 1800 300 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} 1800 480 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1680 390 0 0 {name=l26 lab=trm}

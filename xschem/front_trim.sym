@@ -50,5 +50,6 @@ T {vdda} 74 5 1 0 0.2 0.2 {}
 B 5 77.5 337.5 82.5 342.5 {name=vss dir=inout}
 L 4 80 320 80 340 {}
 T {vss} 74 315 3 1 0.2 0.2 {}
-T {trim and reference} 80.0 140.0 0 0 0.3 0.3 {hcenter=true}
-T {@name} 80.0 165.0 0 0 0.2 0.2 {hcenter=true}
+T {trim and
+reference} 80.0 132.0 0 0 0.3 0.3 {hcenter=true}
+T {@name} 80.0 173.0 0 0 0.2 0.2 {hcenter=true}
