@@ -49,11 +49,24 @@ C {ipin.sym} 100 900 0 0 {name=p41 lab=gm_f}
 C {ipin.sym} 100 920 0 0 {name=p42 lab=gm_f_b}
 C {iopin.sym} 100 0 0 1 {name=p43 lab=vdda}
 C {iopin.sym} 100 1080 0 1 {name=p44 lab=vss}
+C {xschem/front_sense.sym} 700 120 0 0 {name=xsense}
+C {xschem/front_trim.sym} 300 640 0 0 {name=xtrim}
+C {xschem/front_sink.sym} 1800 620 0 0 {name=xsink}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 600 1 0 {name=SWBALN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 720 3 0 {name=SWBALP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 710 0 0 {name=DBALN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 710 0 0 {name=DBALP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {xschem/front_a1.sym} 300 120 0 0 {name=xa1}
+C {xschem/front_gm.sym} 700 600 0 0 {name=xgm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1730 880 3 1 {name=SWPRE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 950 0 0 {name=DPRE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 840 1 0 {name=SWPGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 960 3 0 {name=SWPGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 950 0 0 {name=DPGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 950 0 0 {name=DPGP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {park_b, gm_c, gm_m, gm_f and gm_f_b drive no device:
 the fine Gm level opens both level switches,
 and the park switches are NMOS only} 20 1110 0 0 0.2 0.2 {}
-C {xschem/front_a1.sym} 300 120 0 0 {name=xa1}
-C {xschem/front_sense.sym} 700 120 0 0 {name=xsense}
 C {lab_pin.sym} 280 160 0 0 {name=l0 lab=vcol}
 C {lab_pin.sym} 280 200 0 0 {name=l1 lab=ncs}
 C {lab_pin.sym} 280 240 0 0 {name=l2 lab=ib_a1}
@@ -72,8 +85,6 @@ C {lab_wire.sym} 580 200 0 0 {name=l14 lab=vpark}
 C {lab_wire.sym} 960 320 0 0 {name=l15 lab=g}
 C {lab_pin.sym} 1060 160 0 1 {name=l16 lab=nc}
 C {lab_pin.sym} 1060 240 0 1 {name=l17 lab=ns}
-C {xschem/front_trim.sym} 300 640 0 0 {name=xtrim}
-C {xschem/front_gm.sym} 700 600 0 0 {name=xgm}
 C {lab_pin.sym} 280 680 0 0 {name=l18 lab=ib_s}
 C {lab_pin.sym} 280 720 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} 280 750 0 0 {name=l20 lab=ref_b}
@@ -91,58 +102,47 @@ C {lab_pin.sym} 680 760 0 0 {name=l31 lab=gm_c_b}
 C {lab_pin.sym} 680 780 0 0 {name=l32 lab=gm_m_b}
 C {lab_wire.sym} 580 680 0 0 {name=l33 lab=rf}
 C {lab_wire.sym} 960 640 0 0 {name=l34 lab=gmo}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 600 1 0 {name=SWBALN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWBALN 1u/0.45u
 Gm to Cb} 980 555 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1060 580 0 1 {name=l35 lab=bal}
 C {lab_pin.sym} 1060 640 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 720 3 0 {name=SWBALP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWBALP 2u/0.4u} 980 730 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1060 740 0 1 {name=l37 lab=bal_b}
 C {lab_pin.sym} 1060 680 0 1 {name=l38 lab=vdda}
 C {lab_wire.sym} 1760 660 0 0 {name=l39 lab=cb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 710 0 0 {name=DBALN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {DBALN 0.5u/0.45u
 dummy} 1180 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 710 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1180 710 0 0 {name=l41 lab=bal_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 710 0 0 {name=DBALP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {DBALP 1u/0.4u
 dummy} 1360 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 710 0 1 {name=l42 lab=vdda}
 C {lab_pin.sym} 1360 710 0 0 {name=l43 lab=bal}
-C {xschem/front_sink.sym} 1800 620 0 0 {name=xsink}
 C {lab_pin.sym} 1780 700 0 0 {name=l44 lab=ib_s}
 C {lab_pin.sym} 1780 730 0 0 {name=l45 lab=cbpre}
 C {lab_pin.sym} 1780 750 0 0 {name=l46 lab=cbpre_b}
 C {lab_pin.sym} 1980 660 0 1 {name=l47 lab=nc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 840 1 0 {name=SWPGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWPGN 2u/0.45u
 Gm to the
 data line} 980 795 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1060 820 0 1 {name=l48 lab=prog}
 C {lab_pin.sym} 1060 880 0 1 {name=l49 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 960 3 0 {name=SWPGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWPGP 4u/0.4u} 980 970 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1060 980 0 1 {name=l50 lab=prog_b}
 C {lab_pin.sym} 1060 920 0 1 {name=l51 lab=vdda}
 C {lab_wire.sym} 1660 900 0 0 {name=l52 lab=dl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 950 0 0 {name=DPGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {DPGN 1u/0.45u
 dummy} 1180 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 950 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1180 950 0 0 {name=l54 lab=prog_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 950 0 0 {name=DPGP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {DPGP 2u/0.4u
 dummy} 1360 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 950 0 1 {name=l55 lab=vdda}
 C {lab_pin.sym} 1360 950 0 0 {name=l56 lab=prog}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 950 0 0 {name=DPRE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {DPRE 1u/0.45u
 dummy} 1540 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 950 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1540 950 0 0 {name=l58 lab=pre_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1730 880 3 1 {name=SWPRE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWPRE 2u/0.45u
 precharge to
 vpre} 1770 920 0 0 0.2 0.2 {}

@@ -9,83 +9,83 @@ C {iopin.sym} 0 900 0 1 {name=p1 lab=vss}
 C {ipin.sym} 20 60 0 0 {name=p2 lab=sense}
 C {ipin.sym} 20 90 0 0 {name=p3 lab=sense_b}
 C {ipin.sym} 20 120 0 0 {name=p4 lab=park}
+C {ipin.sym} 20 340 0 0 {name=p5 lab=vcol}
+C {ipin.sym} 20 520 0 0 {name=p6 lab=vpark}
+C {ipin.sym} 20 780 0 0 {name=p7 lab=ncs}
+C {ipin.sym} 20 180 0 0 {name=p8 lab=ib_a1}
+C {opin.sym} 1240 350 0 0 {name=p9 lab=a1o}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 1 {name=MPA0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 120 0 0 {name=MPA1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 350 0 0 {name=MA1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 350 0 1 {name=MA2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 560 0 1 {name=MNA1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 560 0 0 {name=MNA2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 640 0 0 {name=MNA3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 120 0 0 {name=MPA2 l=2u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 900 420 3 0 {name=RC w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1000 420 3 0 {name=CC model=cap_cmim w=33u l=33u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 280 1 0 {name=SWAPN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 3 0 {name=SWAPP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 1 0 {name=SWAKN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 720 1 0 {name=SWANN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 840 3 0 {name=SWANP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 1 0 {name=SWAFN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWAPN 2u/0.45u
 sense: + input
 to vcol} 230 260 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 260 0 1 {name=l0 lab=sense}
 C {lab_pin.sym} 300 320 0 1 {name=l1 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 3 0 {name=SWAPP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWAPP 4u/0.4u} 230 410 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 420 0 1 {name=l2 lab=sense_b}
 C {lab_pin.sym} 300 360 0 1 {name=l3 lab=vdda}
-C {ipin.sym} 20 340 0 0 {name=p5 lab=vcol}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 1 0 {name=SWAKN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWAKN 2u/0.45u
 park: + input to
 the replica} 230 460 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 480 0 1 {name=l4 lab=park}
 C {lab_pin.sym} 300 540 0 1 {name=l5 lab=vss}
-C {ipin.sym} 20 520 0 0 {name=p6 lab=vpark}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 1 0 {name=SWAFN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWAFN 2u/0.45u
 park: A1 follows
 the replica} 230 560 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 580 0 1 {name=l6 lab=park}
 C {lab_pin.sym} 300 640 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 200 620 0 0 {name=l8 lab=a1o}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 720 1 0 {name=SWANN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWANN 2u/0.45u
 sense: - input
 to NC} 230 680 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 700 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 300 760 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 840 3 0 {name=SWANP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWANP 4u/0.4u} 230 850 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 860 0 1 {name=l11 lab=sense_b}
 C {lab_pin.sym} 300 800 0 1 {name=l12 lab=vdda}
-C {ipin.sym} 20 780 0 0 {name=p7 lab=ncs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 120 0 1 {name=MPA0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPA0 4u/2u
 ib_a1 diode, 5 uA} 470 110 0 1 0.2 0.2 {}
-C {ipin.sym} 20 180 0 0 {name=p8 lab=ib_a1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 120 0 0 {name=MPA1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPA1 8u/2u
 10 uA tail} 770 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 350 0 0 {name=MA1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MA1 20u/2u
 inverting input,
 common centroid
 with MA2} 590 375 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 350 0 1 {name=MA2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MA2 20u/2u
 non-inverting input} 900 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 350 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 800 350 0 0 {name=l14 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 560 0 1 {name=MNA1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNA1 4u/4u
 mirror load} 640 580 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 560 0 0 {name=MNA2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNA2 4u/4u
 mirror load} 840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 120 0 0 {name=MPA2 l=2u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPA2 12.8u/2u
 16 uA load, keeps the
 second pole clear at
 ff_hot} 1130 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 120 0 0 {name=l15 lab=ib_a1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 640 0 0 {name=MNA3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNA3 8u/1u
 second stage, 16 uA} 1130 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 420 3 0 {name=RC w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RC 0.5u/10u
 5 kOhm nulls the RHP zero} 850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 420 3 0 {name=CC model=cap_cmim w=33u l=33u m=1 spiceprefix=X hide_texts=true}
 T {CC 33u x 33u
 1.6 pF sets unity gain
 near 3e7 rad/s, 0.4 of
 the NC pole} 960 440 0 0 0.2 0.2 {}
-C {opin.sym} 1240 350 0 0 {name=p9 lab=a1o}
 T {A1: two-stage Miller OTA with switched inputs} 0 -80 0 0 0.4 0.4 {}
 N 0 0 500 0 {}
 N 0 900 680 900 {}

@@ -8,88 +8,97 @@ C {iopin.sym} 0 0 0 1 {name=p0 lab=vdda}
 C {iopin.sym} 0 820 0 1 {name=p1 lab=vss}
 C {ipin.sym} 20 700 0 0 {name=p2 lab=gm_c_b}
 C {ipin.sym} 20 730 0 0 {name=p3 lab=gm_m_b}
+C {ipin.sym} 240 480 0 0 {name=p4 lab=gmin}
+C {ipin.sym} 800 480 0 1 {name=p5 lab=rf}
+C {opin.sym} 1260 330 0 0 {name=p6 lab=gmo}
+C {ipin.sym} 2040 180 0 1 {name=p7 lab=ib_gm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 120 0 1 {name=MPG0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=MPG1 l=2u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 120 0 1 {name=MPG2 l=2u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 480 0 0 {name=MG1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 480 0 1 {name=MG2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 380 220 3 0 {name=RGA w=0.5u l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 490 220 3 0 {name=RGM w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 600 220 3 0 {name=RGB w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 390 1 1 {name=SWGC l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 570 300 1 1 {name=SWGM l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 120 0 0 {name=MPG3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 660 0 0 {name=MNG0 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 1 {name=MNG1 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 660 0 0 {name=MNG2 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=MPG4 l=2u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MNG5 l=3.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 420 0 1 {name=MNG3 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 420 0 0 {name=MNG4 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 660 0 0 {name=MNG6 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 240 0 0 {name=MPG9 l=4u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 120 0 1 {name=MPG5 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 120 0 0 {name=MPG6 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 240 0 1 {name=MPG7 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 240 0 0 {name=MPG8 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG1 6.4u/2u
 8 uA half
 tail} 230 160 0 1 0.2 0.2 {}
 C {lab_pin.sym} 280 120 0 0 {name=l0 lab=ib_gm}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 120 0 1 {name=MPG2 l=2u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG2 6.4u/2u
 8 uA half
 tail} 790 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 120 0 1 {name=l1 lab=ib_gm}
-C {sg13g2_pr/rppd.sym} 380 220 3 0 {name=RGA w=0.5u l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RGA 0.5u/11.5u
 6 kOhm,
 coarse level
 near 60 uS} 335 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 490 220 3 0 {name=RGM w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RGM 0.5u/14u
 7.3 kOhm
 more, mid
 level near 45
 uS} 445 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 220 3 0 {name=RGB w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RGB 0.5u/77u
 40 kOhm more,
 fine level
 near 20 uS} 555 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 570 300 1 1 {name=SWGM l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWGM 4u/0.4u
 mid level} 625 285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 570 320 0 1 {name=l2 lab=gm_m_b}
 C {lab_pin.sym} 570 260 0 1 {name=l3 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 390 1 1 {name=SWGC l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWGC 4u/0.4u
 coarse level, PMOS
 because the nodes
 sit near 2.2 V} 550 395 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 410 0 1 {name=l4 lab=gm_c_b}
 C {lab_pin.sym} 460 350 0 1 {name=l5 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 480 0 0 {name=MG1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MG1 40u/1u
 weak
 inversion, gm
 near 130 uS at
 8 uA} 255 520 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 480 0 1 {name=MG2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MG2 40u/1u
 reference
 side on Cst1} 760 505 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 480 0 1 {name=l6 lab=vdda}
 C {lab_pin.sym} 700 480 0 0 {name=l7 lab=vdda}
-C {ipin.sym} 240 480 0 0 {name=p4 lab=gmin}
-C {ipin.sym} 800 480 0 1 {name=p5 lab=rf}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 120 0 1 {name=MPG5 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG5 8u/4u
 output
 mirror} 930 95 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 240 0 1 {name=MPG7 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG7 16u/4u
 PMOS cascode} 895 225 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 420 0 1 {name=MNG3 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG3 32u/4u
 NMOS cascode} 895 395 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 1 {name=MNG1 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG1 64u/4u
 10 uA folding
 sink, long for
 output resistance} 930 705 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 120 0 0 {name=MPG6 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG6 8u/4u
 output
 mirror} 1200 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 240 0 0 {name=MPG8 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG8 16u/4u
 PMOS cascode
 at the
 output} 1190 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 420 0 0 {name=MNG4 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG4 32u/4u
 NMOS cascode
 at the
 output} 1190 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 660 0 0 {name=MNG2 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG2 64u/4u
 matched to
 MNG1} 1190 680 0 0 0.2 0.2 {}
@@ -97,42 +106,33 @@ C {lab_pin.sym} 960 240 0 0 {name=l8 lab=vdda}
 C {lab_pin.sym} 960 420 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 1160 240 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 1160 420 0 1 {name=l11 lab=vss}
-C {opin.sym} 1260 330 0 0 {name=p6 lab=gmo}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 240 0 0 {name=MPG9 l=4u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG9 1.6u/4u
 PMOS cascode gate,
 high enough for a
 1.9 V data line at
 vdda 3.0 V} 1450 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 660 0 0 {name=MNG6 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG6 12.8u/4u
 2 uA for the
 PMOS cascode
 bias} 1450 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 120 0 0 {name=MPG4 l=2u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG4 1.6u/2u
 2 uA for the
 NMOS cascode
 bias} 1610 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1540 120 0 0 {name=l12 lab=ib_gm}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MNG5 l=3.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG5 1u/3.5u
 NMOS cascode
 gate} 1610 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 120 0 0 {name=MPG3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG3 4u/2u
 5 uA into the
 folding diode} 1830 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1760 120 0 0 {name=l13 lab=ib_gm}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 660 0 0 {name=MNG0 l=4u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNG0 32u/4u
 folding
 reference} 1830 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 120 0 1 {name=MPG0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPG0 4u/2u
 ib_gm diode,
 5 uA} 1890 195 0 1 0.2 0.2 {}
-C {ipin.sym} 2040 180 0 1 {name=p7 lab=ib_gm}
 T {Gm: folded cascode with three degeneration levels} 0 -80 0 0 0.4 0.4 {}
 N 0 0 320 0 {}
 N 0 820 960 820 {}

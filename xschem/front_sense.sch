@@ -10,46 +10,65 @@ C {ipin.sym} 1600 40 0 1 {name=p2 lab=reg}
 C {ipin.sym} 1600 70 0 1 {name=p3 lab=reg_b}
 C {ipin.sym} 1600 100 0 1 {name=p4 lab=byp}
 C {ipin.sym} 1600 130 0 1 {name=p5 lab=byp_b}
+C {ipin.sym} 20 120 0 0 {name=p6 lab=vcol}
+C {opin.sym} 20 420 0 1 {name=p7 lab=vpark}
+C {ipin.sym} 380 180 0 0 {name=p8 lab=ib_s}
+C {ipin.sym} 740 460 0 0 {name=p9 lab=a1o}
+C {iopin.sym} 1080 560 0 0 {name=p10 lab=ns}
+C {iopin.sym} 1240 380 0 0 {name=p11 lab=nc}
+C {opin.sym} 880 320 0 0 {name=p12 lab=g}
+C {ipin.sym} 1600 240 0 1 {name=p13 lab=rego}
+C {sg13g2_pr/rppd.sym} 800 140 0 0 {name=RS w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 240 0 1 {name=MREG l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 980 190 2 0 {name=RZ w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 980 100 2 0 {name=CST2 model=cap_cmim w=115u l=115u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 260 1 1 {name=SWREG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 290 0 0 {name=DREG l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 190 2 0 {name=SWBYP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 290 0 0 {name=DBYP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 1420 300 0 0 {name=CPG model=cparasitic C=50f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 460 0 0 {name=MSENS l=0.6u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 680 0 0 {name=MB1 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 800 790 0 0 {name=RB w=2u l=61u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 960 620 0 0 {name=RNS w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 880 620 0 0 {name=CPN model=cparasitic C=50f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 1180 440 0 0 {name=CPC model=cparasitic C=200f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 120 0 1 {name=MPS0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MPS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 680 0 1 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 580 790 0 0 {name=RBR w=0.5u l=123u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MPS3 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 660 0 0 {name=MNP0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 1 {name=MNP1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 200 0 0 {name=MPK l=0.6u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPK 5u/0.6u
 Msens replica at one
 tenth, parks its
 gate at the balanced
 current} 150 290 0 1 0.2 0.2 {}
-C {ipin.sym} 20 120 0 0 {name=p6 lab=vcol}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 1 {name=MNP1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNP1 2u/2u
 pulls the park
 current out of the
 replica} 150 710 0 1 0.2 0.2 {}
-C {opin.sym} 20 420 0 1 {name=p7 lab=vpark}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 660 0 0 {name=MNP0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MNP0 2u/2u
 park sink
 reference} 330 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MPS3 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPS3 3.6u/2u
 4.45 uA for
 the park
 replica} 330 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 120 0 0 {name=l0 lab=ib_s}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 120 0 1 {name=MPS0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPS0 4u/2u
 ib_s diode, 5 uA} 440 195 0 1 0.2 0.2 {}
-C {ipin.sym} 380 180 0 0 {name=p8 lab=ib_s}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MPS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MPS1 4u/2u
 5 uA into MB0} 610 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 680 0 1 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MB0 4u/1u
 reference
 for MB1} 540 720 0 1 0.2 0.2 {}
 C {lab_pin.sym} 580 680 0 0 {name=l1 lab=vss}
-C {sg13g2_pr/rppd.sym} 580 790 0 0 {name=RBR w=0.5u l=123u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RBR 0.5u/123u
 64 kOhm, eight
 times RB} 560 775 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 140 0 0 {name=RS w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RS 2u/15u
 2 kOhm
 degeneration, 0.45
@@ -57,7 +76,6 @@ V at 226 uA, sets
 gm near 0.4 mS and
 Mreg noise near
 4kT/RS} 815 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 240 0 1 {name=MREG l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MREG 100u/0.5u ng=10
 226 uA at about
 0.3 V overdrive,
@@ -65,81 +83,63 @@ leaves 0.4 V to
 the column at vdda
 3.0 V} 750 250 0 1 0.2 0.2 {}
 C {lab_pin.sym} 800 240 0 0 {name=l2 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 460 0 0 {name=MSENS l=0.6u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {MSENS 50u/0.6u ng=5
 44.5 uA, gm near 0.5
 mS puts the NC pole
 near 8e7 rad/s} 820 465 0 0 0.2 0.2 {}
-C {ipin.sym} 740 460 0 0 {name=p9 lab=a1o}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 680 0 0 {name=MB1 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MB1 32u/1u ng=4
 40 uA sense
 bias, eight
 times MB0} 750 720 0 1 0.2 0.2 {}
 C {lab_pin.sym} 800 680 0 1 {name=l3 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 790 0 0 {name=RB w=2u l=61u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RB 2u/61u
 8 kOhm degeneration
 keeps Mb1 noise
 below half of Mreg} 780 810 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 620 0 0 {name=CPN model=cparasitic C=50f spiceprefix=X hide_texts=true}
 T {CPN 50f
 estimated
 wire load} 885 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 620 0 0 {name=RNS w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RNS 0.5u/385u
 200 kOhm sense
 resistance, rppd because
 rhigh moved ns by 0.35 V
 over the corners} 975 605 0 0 0.2 0.2 {}
-C {iopin.sym} 1080 560 0 0 {name=p10 lab=ns}
-C {sg13g2_pr/cap_cpara.sym} 1180 440 0 0 {name=CPC model=cparasitic C=200f spiceprefix=X hide_texts=true}
 T {CPC 200f
 estimated wire
 load of the
 column pin and
 wiring} 1190 475 0 0 0.2 0.2 {}
-C {iopin.sym} 1240 380 0 0 {name=p11 lab=nc}
-C {sg13g2_pr/rppd.sym} 980 190 2 0 {name=RZ w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RZ 0.5u/38u
 20 kOhm zero for
 60 deg at Icol
 10 and 183 uA} 965 150 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 100 2 0 {name=CST2 model=cap_cmim w=115u l=115u m=1 spiceprefix=X hide_texts=true}
 T {CST2 115u x 115u
 20 pF, 40 times Mreg's
 gate capacitance} 995 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 190 2 0 {name=SWBYP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWBYP 8u/0.4u
 about 200 Ohm bypass
 of RZ while held} 1120 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 190 0 1 {name=l4 lab=byp_b}
 C {lab_pin.sym} 1060 190 0 0 {name=l5 lab=vdda}
-C {opin.sym} 880 320 0 0 {name=p12 lab=g}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 290 0 0 {name=DBYP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {DBYP 4u/0.4u
 dummy} 1150 335 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 290 0 1 {name=l6 lab=vdda}
 C {lab_pin.sym} 1120 290 0 0 {name=l7 lab=byp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 290 0 0 {name=DREG l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {DREG 1u/0.4u
 half-size dummy
 takes back the
 hold charge} 1310 335 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 290 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 1280 290 0 0 {name=l9 lab=reg}
-C {sg13g2_pr/cap_cpara.sym} 1420 300 0 0 {name=CPG model=cparasitic C=50f spiceprefix=X hide_texts=true}
 T {CPG 50f
 estimated
 wire load} 1430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 260 1 1 {name=SWREG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 T {SWREG 2u/0.4u
 hold switch, PMOS
 because the gate
 sits near 2 V} 1480 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 280 0 1 {name=l10 lab=reg_b}
 C {lab_pin.sym} 1500 220 0 1 {name=l11 lab=vdda}
-C {ipin.sym} 1600 240 0 1 {name=p13 lab=rego}
 T {Sense and hold: Mreg and its held gate, Msens, Mb1, R_ns and the park replica} 0 -80 0 0 0.4 0.4 {}
 N 0 0 300 0 {}
 N 0 900 180 900 {}

@@ -10,24 +10,48 @@ C {ipin.sym} 20 240 0 0 {name=p2 lab=ref}
 C {ipin.sym} 20 270 0 0 {name=p3 lab=ref_b}
 C {ipin.sym} 20 300 0 0 {name=p4 lab=trm}
 C {ipin.sym} 20 330 0 0 {name=p5 lab=trm_b}
+C {ipin.sym} 20 100 0 0 {name=p6 lab=ib_s}
+C {opin.sym} 2340 180 0 0 {name=p7 lab=rf}
+C {ipin.sym} 480 360 0 0 {name=p8 lab=trim0}
+C {ipin.sym} 720 360 0 0 {name=p9 lab=trim1}
+C {ipin.sym} 960 360 0 0 {name=p10 lab=trim2}
+C {ipin.sym} 1200 360 0 0 {name=p11 lab=trim3}
+C {ipin.sym} 1440 360 0 0 {name=p12 lab=trim4}
+C {ipin.sym} 1680 360 0 0 {name=p13 lab=trim5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 100 0 0 {name=MPS2 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=RR w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 100 580 0 0 {name=RT w=1u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2240 230 0 0 {name=CST1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 1 0 {name=SWREF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 230 0 0 {name=DREF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=CT0 model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CT1 model=cap_cmim w=1.83u l=3.66u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CT2 model=cap_cmim w=3.66u l=3.66u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1280 230 0 0 {name=CT3 model=cap_cmim w=3.66u l=7.32u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1520 230 0 0 {name=CT4 model=cap_cmim w=7.32u l=7.32u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1760 230 0 0 {name=CT5 model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2000 230 0 0 {name=CTO model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 400 0 0 {name=MTO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 400 0 0 {name=MTO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {xschem/front_trim_bit.sym} 500 320 0 0 {name=xbit0}
+C {xschem/front_trim_bit.sym} 740 320 0 0 {name=xbit1}
+C {xschem/front_trim_bit.sym} 980 320 0 0 {name=xbit2}
+C {xschem/front_trim_bit.sym} 1220 320 0 0 {name=xbit3}
+C {xschem/front_trim_bit.sym} 1460 320 0 0 {name=xbit4}
+C {xschem/front_trim_bit.sym} 1700 320 0 0 {name=xbit5}
 T {MPS2 3.6u/2u
 4.5 uA through RR
 sets the programming
 reference near 0.9 V} 130 75 0 0 0.2 0.2 {}
-C {ipin.sym} 20 100 0 0 {name=p6 lab=ib_s}
-C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=RR w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RR 0.5u/385u
 matched to RNS so
 the balanced sense
 current tracks it} 115 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 580 0 0 {name=RT w=1u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RT 1u/4.5u
 1.2 kOhm tap, 5.4 mV
 sets 50 pA trim
 steps at R_ns 200
 kOhm} 115 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 1 0 {name=SWREF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {SWREF 1u/0.45u
 samples the
 reference
@@ -35,87 +59,63 @@ while
 regulating} 170 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 140 0 1 {name=l0 lab=ref}
 C {lab_pin.sym} 200 200 0 1 {name=l1 lab=vss}
-C {opin.sym} 2340 180 0 0 {name=p7 lab=rf}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 230 0 0 {name=DREF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {DREF 0.5u/0.45u
 dummy} 360 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 230 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 360 230 0 0 {name=l3 lab=ref_b}
-C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=CT0 model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X hide_texts=true}
 T {CT0 1.83u x 1.83u
 unit trim
 step, 5 fF} 575 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 500 320 0 0 {name=xbit0}
 C {lab_pin.sym} 600 300 0 1 {name=l4 lab=vdda}
 C {lab_pin.sym} 600 480 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 480 390 0 0 {name=l6 lab=trm}
 C {lab_pin.sym} 480 420 0 0 {name=l7 lab=trm_b}
-C {ipin.sym} 480 360 0 0 {name=p8 lab=trim0}
-C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CT1 model=cap_cmim w=1.83u l=3.66u m=1 spiceprefix=X hide_texts=true}
 T {CT1 1.83u x 3.66u
 2 units} 815 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 740 320 0 0 {name=xbit1}
 C {lab_pin.sym} 840 300 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 840 480 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 720 390 0 0 {name=l10 lab=trm}
 C {lab_pin.sym} 720 420 0 0 {name=l11 lab=trm_b}
-C {ipin.sym} 720 360 0 0 {name=p9 lab=trim1}
-C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CT2 model=cap_cmim w=3.66u l=3.66u m=1 spiceprefix=X hide_texts=true}
 T {CT2 3.66u x 3.66u
 4 units} 1055 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 980 320 0 0 {name=xbit2}
 C {lab_pin.sym} 1080 300 0 1 {name=l12 lab=vdda}
 C {lab_pin.sym} 1080 480 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 960 390 0 0 {name=l14 lab=trm}
 C {lab_pin.sym} 960 420 0 0 {name=l15 lab=trm_b}
-C {ipin.sym} 960 360 0 0 {name=p10 lab=trim2}
-C {sg13g2_pr/cap_cmim.sym} 1280 230 0 0 {name=CT3 model=cap_cmim w=3.66u l=7.32u m=1 spiceprefix=X hide_texts=true}
 T {CT3 3.66u x 7.32u
 8 units} 1295 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 1220 320 0 0 {name=xbit3}
 C {lab_pin.sym} 1320 300 0 1 {name=l16 lab=vdda}
 C {lab_pin.sym} 1320 480 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1200 390 0 0 {name=l18 lab=trm}
 C {lab_pin.sym} 1200 420 0 0 {name=l19 lab=trm_b}
-C {ipin.sym} 1200 360 0 0 {name=p11 lab=trim3}
-C {sg13g2_pr/cap_cmim.sym} 1520 230 0 0 {name=CT4 model=cap_cmim w=7.32u l=7.32u m=1 spiceprefix=X hide_texts=true}
 T {CT4 7.32u x 7.32u
 16 units} 1535 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 1460 320 0 0 {name=xbit4}
 C {lab_pin.sym} 1560 300 0 1 {name=l20 lab=vdda}
 C {lab_pin.sym} 1560 480 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1440 390 0 0 {name=l22 lab=trm}
 C {lab_pin.sym} 1440 420 0 0 {name=l23 lab=trm_b}
-C {ipin.sym} 1440 360 0 0 {name=p12 lab=trim4}
-C {sg13g2_pr/cap_cmim.sym} 1760 230 0 0 {name=CT5 model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
 T {CT5 7.32u x 14.64u
 32 units} 1775 215 0 0 0.2 0.2 {}
-C {xschem/front_trim_bit.sym} 1700 320 0 0 {name=xbit5}
 C {lab_pin.sym} 1800 300 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} 1800 480 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1680 390 0 0 {name=l26 lab=trm}
 C {lab_pin.sym} 1680 420 0 0 {name=l27 lab=trm_b}
-C {ipin.sym} 1680 360 0 0 {name=p13 lab=trim5}
-C {sg13g2_pr/cap_cmim.sym} 2000 230 0 0 {name=CTO model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
 T {CTO 7.32u x 14.64u
 32 units stepped
 up to centre the
 range} 2015 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 400 0 0 {name=MTO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTO2 1u/0.45u
 and at vtr
 while
 programming} 1950 450 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 400 0 0 {name=MTO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTO1 1u/0.45u
 offset plate
 at vss while
-idle} 2210 390 0 0 0.2 0.2 {}
+idle} 2230 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1960 400 0 0 {name=l28 lab=trm}
 C {lab_pin.sym} 2120 400 0 0 {name=l29 lab=trm_b}
 C {lab_pin.sym} 2000 400 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 2160 400 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 230 0 0 {name=CST1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X hide_texts=true}
 T {CST1 36.5u x 36.5u
 2 pF reference
 shared by

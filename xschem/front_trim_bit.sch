@@ -8,30 +8,30 @@ C {iopin.sym} 0 0 0 1 {name=p0 lab=vdda}
 C {iopin.sym} 0 560 0 1 {name=p1 lab=vss}
 C {ipin.sym} 20 400 0 0 {name=p2 lab=trm}
 C {ipin.sym} 20 430 0 0 {name=p3 lab=trm_b}
+C {ipin.sym} 60 190 0 0 {name=p4 lab=bit}
+C {iopin.sym} 490 500 0 0 {name=p5 lab=vtr}
+C {iopin.sym} 800 140 0 0 {name=p6 lab=plate}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MTI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 120 0 0 {name=MTJ l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 450 0 0 {name=MTA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 330 0 0 {name=MTB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 190 0 0 {name=MTC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 190 0 0 {name=MTD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTJ 1u/0.45u
 code inverter} 250 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MTI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTI 1u/0.45u
 code inverter} 250 260 0 0 0.2 0.2 {}
-C {ipin.sym} 60 190 0 0 {name=p4 lab=bit}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 190 0 0 {name=MTD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTD 1u/0.45u
 plate at vtr when
 the bit is clear} 370 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 190 0 0 {name=MTC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTC 1u/0.45u
 plate at vtr
 while idle} 560 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 190 0 1 {name=l0 lab=vss}
 C {lab_pin.sym} 580 190 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 540 190 0 0 {name=l2 lab=trm_b}
-C {iopin.sym} 490 500 0 0 {name=p5 lab=vtr}
-C {iopin.sym} 800 140 0 0 {name=p6 lab=plate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 330 0 0 {name=MTB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTB 1u/0.45u
 series half} 750 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 450 0 0 {name=MTA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {MTA 1u/0.45u
 plate to vss when
 programming and bit
