@@ -50,7 +50,6 @@ C {ipin.sym} 100 920 0 0 {name=p42 lab=gm_f_b}
 C {iopin.sym} 100 0 0 1 {name=p43 lab=vdda}
 C {iopin.sym} 100 1080 0 1 {name=p44 lab=vss}
 C {xschem/front_sense.sym} 700 120 0 0 {name=xsense}
-C {xschem/front_trim.sym} 300 640 0 0 {name=xtrim}
 C {xschem/front_sink.sym} 1800 620 0 0 {name=xsink}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 600 1 0 {name=SWBALN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 720 3 0 {name=SWBALP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
@@ -58,15 +57,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1200 710 0 0 {name=DBALN l=0.45u w=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 710 0 0 {name=DBALP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {xschem/front_a1.sym} 300 120 0 0 {name=xa1}
 C {xschem/front_gm.sym} 700 600 0 0 {name=xgm}
+C {xschem/front_trim.sym} 300 640 0 0 {name=xtrim}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1730 880 3 1 {name=SWPRE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 950 0 0 {name=DPRE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 840 1 0 {name=SWPGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 960 3 0 {name=SWPGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 950 0 0 {name=DPGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 950 0 0 {name=DPGP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-T {park_b, gm_c, gm_m, gm_f and gm_f_b drive no device:
-the fine Gm level opens both level switches,
-and the park switches are NMOS only} 20 1110 0 0 0.2 0.2 {}
+T {park_b, gm_c, gm_m, gm_f and gm_f_b reach no device.
+The level switches are PMOS, the fine Gm level opens both,
+and the park switches are NMOS only.} 20 1110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 160 0 0 {name=l0 lab=vcol}
 C {lab_pin.sym} 280 200 0 0 {name=l1 lab=ncs}
 C {lab_pin.sym} 280 240 0 0 {name=l2 lab=ib_a1}
