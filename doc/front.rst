@@ -1,0 +1,199 @@
+Column front
+============
+
+The cell ``front`` holds the analog core of one column: Mreg and its held gate,
+the sense transistor Msens with A1 that holds NC, the transconductor Gm, the
+balancing sink on Cb, and the programming reference on Cst1 with its trim. It is
+drawn as one top sheet (``xschem/front.sch``) over five sub-sheets, and sign-off
+still sees it as a single leaf cell. ``make build`` writes
+``build/netlist/front.spice`` with ``.subckt front`` and, in the same file, one
+subcircuit for each sub-sheet.
+
+Every sheet reads from left to right, with vdda at the top and vss at the bottom.
+Local nets are wires, and a label only names a net that leaves the sheet, such as
+a phase, a bias input or a supply. The reason for each size stands beside the
+device, under its name and size.
+
+Top sheet
+---------
+
+.. image:: front.png
+   :alt: front top sheet
+
+The port list on the left is in the order of the subcircuit. The upper row is the
+column path. A1 drives Msens's gate through ``a1o``, and the park replica in the
+sense sheet hands ``vpark`` back to A1. The lower row is the loop that balances
+and programs. The trim sheet makes ``rf`` on Cst1, Gm compares ``gmin`` with it,
+and its output ``gmo`` is steered by the switches drawn on the top sheet. The
+balance pair (SWBALN and SWBALP on bal and bal_b) puts Gm onto Cb, the program
+pair (SWPGN and SWPGP on prog and prog_b) puts it onto the data line, and SWPRE
+precharges the data line to vpre. Each switch has its half-size dummy beside it.
+
+The nets between sheets are drawn on the top sheet, so each keeps the path
+``xfront.NAME``. The benches probe three of them, ``cb``, ``g`` and ``rf``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Net
+     - Between
+   * - ``cb``
+     - the balance switch and the sink's Cb
+   * - ``g``
+     - Mreg's gate, brought out of the sense sheet for the benches
+   * - ``rf``
+     - the trim sheet (Cst1) and Gm
+   * - ``gmo``
+     - Gm and the balance and program switches
+   * - ``a1o``
+     - A1's output and Msens's gate
+   * - ``vpark``
+     - the park replica and A1
+
+A device inside a sub-sheet is named through its instance, for example
+``xfront.xsense.xrs`` for Mreg's degeneration or ``xfront.xgm.xmg1`` for Gm's
+input device. The ports park_b, gm_c, gm_m, gm_f and gm_f_b reach no device. The
+level switches are PMOS and use only gm_c_b and gm_m_b, the fine level is the one
+with both of them open, and the park switches are NMOS only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Sheet
+     - Instance
+     - Contents
+   * - ``front_a1``
+     - ``xa1``
+     - A1 with its input switches and bias mirror
+   * - ``front_sense``
+     - ``xsense``
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens, Mb1 and its bias, R_ns, park replica, wire loads of NC, NS and the gate
+   * - ``front_gm``
+     - ``xgm``
+     - Gm, the two switches that set its three levels, and its bias
+   * - ``front_sink``
+     - ``xsink``
+     - Cb, the balancing sink, its cascode and bias, the mid-range replica, Cb's recentring switch
+   * - ``front_trim``
+     - ``xtrim``
+     - the reference current and resistors, Cst1, the reference switch, the trim plates, six ``front_trim_bit`` cells
+
+A1
+--
+
+.. image:: front_a1.png
+   :alt: A1 sheet
+
+A1 is a two-stage Miller OTA. The PMOS pair MA1 and MA2 runs on a 10 uA tail
+copied from ib_a1, and MA1 and MA2 are to be laid out in common centroid because
+A1's offset sets the handover step of NC. MNA3 is the 16 uA second stage. CC
+(1.6 pF) puts the unity-gain frequency near 3e7 rad/s, which is 0.4 of the NC
+pole, and RC (5 kOhm) cancels the right-half-plane zero.
+
+The switches on the left choose the inputs. While sensing, the non-inverting input
+sits on vcol and the inverting input on ncs, so A1 holds NC at Vcol through Msens.
+While parked, the non-inverting input takes vpark from the replica and SWAFN
+closes A1 around itself, so A1 follows the replica and Msens's gate sits where
+the balanced current needs it.
+
+Sense and hold
+--------------
+
+.. image:: front_sense.png
+   :alt: sense and hold sheet
+
+The column path runs down the middle: RS and Mreg from vdda into NC, then Msens
+into NS, then Mb1 and RB to vss. Mreg carries the whole column current (226 uA at
+about 0.3 V of overdrive), and RS (2 kOhm) sets its gm near 0.4 mS and its noise
+near 4kT/RS. Msens carries 44.5 uA, and its gm of about 0.5 mS puts the NC pole
+near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB keeps Mb1's noise below
+half of Mreg's. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V over
+the corners.
+
+Mreg's gate ``g`` is drawn to the right. SWREG samples Reg's output ``rego`` while
+regulating, and the gate is then held on Cst2 (20 pF, about 40 times Mreg's gate
+capacitance) through Rz. Rz (20 kOhm) places the zero that gives the regulating
+loop 60 degrees at Icol 10 and 183 uA. In the hold, SWBYP bypasses Rz with about
+200 Ohm. DREG and DBYP are the dummies of
+the two switches.
+
+On the left, MPK is a tenth of Msens, fed from vcol and loaded by the park
+current that MNP0 and MNP1 mirror from MPS3. Its gate, ``vpark``, is where
+Msens's gate must sit for the balanced current, and A1 follows it while parked.
+The wire loads CPC, CPN and CPG are estimates of the routing on NC, NS and the
+gate.
+
+Gm
+--
+
+.. image:: front_gm.png
+   :alt: Gm sheet
+
+Gm is a folded cascode with a PMOS pair, MG1 on gmin and MG2 on rf. The two
+tails are split, and the degeneration between the sources sets the level. With
+SWGC closed only RGA (6 kOhm) is left and Gm is near 60 uS, with SWGM closed RGA
+and RGM give about 45 uS, and with both open the whole string gives about 20 uS.
+The drains fold into MNG1 and MNG2 (10 uA each), the NMOS cascodes MNG3 and MNG4
+lift the signal to the PMOS cascode mirror MPG5 to MPG8, and side 2 drives
+``gmo``.
+
+The bias on the right makes the PMOS cascode gate (MPG9 and MNG6), high enough
+for a 1.9 V data line at vdda 3.0 V, the NMOS cascode gate (MPG4 and MNG5) and the
+folding reference (MPG3 and MNG0), all from ib_gm. The bias lines cross the side 2
+column on their way to the gates between the two columns.
+
+Sink
+----
+
+.. image:: front_sink.png
+   :alt: sink sheet
+
+Cb (4 pF) holds the gate of MSK, a long device in strong inversion with RDK
+(100 kOhm) in its source, so the sink's gm stays near 5 uS from 0.5 to 4.5 uA and
+kT/C on Cb times that gm stays near 0.1 nA. MKC, biased near 2.1 V by the two
+weak diodes MKD1 and MKD2, isolates the sink from NC. At the start of every line
+SWCBP recentres Cb onto ``vcbm``, the gate voltage of the replica MSKR and RDKR
+at 2.5 uA, which is the middle of the sink's range. The balance switch that
+drives Cb from Gm is on the top sheet.
+
+Trim and reference
+------------------
+
+.. image:: front_trim.png
+   :alt: trim and reference sheet
+
+MPS2 drives 4.5 uA of ib_s into RR, which is matched to R_ns, and into the tap RT
+(1.2 kOhm). The top of RR is the programming reference near 0.9 V, and SWREF
+samples it onto ``rf`` and Cst1 (2 pF) while regulating. The bottom of RR, ``vtr``,
+stands 5.4 mV above vss.
+
+The trim plates hang from rf. CT0 is the unit of 5 fF and CT5 is 32 units. While
+idle every plate sits on vtr. When the program step starts (trm high), the plates
+of the bits that are set drop to vss and the offset plate CTO (32 units) rises
+from vss to vtr. The reference therefore steps by the difference of the two, so a
+higher code lowers the reference and raises the programmed current, in 50 pA
+steps at R_ns of 200 kOhm. Each plate is switched by its own bit cell:
+
+.. image:: front_trim_bit.png
+   :alt: trim bit cell
+
+MTC holds the plate on vtr while idle. In the program step MTD keeps it there when
+the bit is clear, and MTB with MTA pulls it to vss when the bit is set.
+
+Editing the sheets
+------------------
+
+Open the sheets from the project root, for example
+``xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/front.sch``.
+The top sheet names its sub-sheets as ``xschem/front_a1.sym`` and so on, and
+xschem looks up such paths from the working directory. The Makefile rebuilds
+``front.spice`` whenever a ``front_*`` sheet or symbol changes.
+
+The netlist lists the devices in the order of the lines in each file, not in their
+place on the drawing, and the files keep the order of the former flat sheet. The
+order matters for run time, not for results. With the devices grouped by sheet
+in another order, the a1_loop deck at tt and Icol 183 uA took 13.9 s of ngspice
+analysis against 3.2 s, for the same loop gain. A new device is best written next
+to its neighbours in the file.
