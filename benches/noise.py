@@ -39,9 +39,9 @@ LSB = 1e-9
 # Noise generators by their flattened names
 SCAN_TFT = ("onoise_n.xpanel.nscan",)
 BALANCE_SWITCH = ("onoise_n.xcore.xfront.xswbaln.nsg13_hv_nmos", "onoise_n.xcore.xfront.xswbalp.nsg13_hv_pmos")
-DEGENERATION = "onoise_n.xcore.xfront.xrs."
-RZ = "onoise_n.xcore.xfront.xrz."
-BYPASS = "onoise_n.xcore.xfront.xswbyp."
+DEGENERATION = "onoise_n.xcore.xfront.xsense.xrs."
+RZ = "onoise_n.xcore.xfront.xsense.xrz."
+BYPASS = "onoise_n.xcore.xfront.xsense.xswbyp."
 
 # A failed operating point may end in a transient one, which we reject as well.
 FAILURES = ("error", "aborted", "too many iterations", "timestep too small", "no convergence",
@@ -270,7 +270,10 @@ def read_samples(folder, stem):
 
 
 def share_of(leaves, prefix, gm):
-    return noise.root_sum_square([value * gm for name, value in leaves if name.startswith(prefix)] or [0.0])
+    values = [value * gm for name, value in leaves if name.startswith(prefix)]
+    if not values:
+        raise BenchError(f"no noise generator is named {prefix}..., so the netlist has moved")
+    return noise.root_sum_square(values)
 
 
 def main():
