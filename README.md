@@ -32,7 +32,9 @@ Gm drives the pixel's gate until the pixel carries the DAC's current.
 
 The table is written by `scripts/readme_results.py` from the report of the
 sign-off run that CI makes. Every figure so far comes from the schematic; no
-block is drawn yet. Each row that is not met stands in `signoff/pending` with its
+block is drawn yet. Codes below 128 open the program step at eight times their
+current for 2 us, so that a 10 nA line crosses the pixel's dead zone in time
+(see `doc/sequencer.rst`). Each row that is not met stands in `signoff/pending` with its
 reason, and the design failures met on the way are in `doc/failures.rst`.
 
 <!-- results begin -->
@@ -115,11 +117,11 @@ OpenVAF, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `front` (the column front), `reg_ota`, `dac`, `level_shifter`, `bias` |
+| `xschem/` | Leaf cells: `front` (the column front, drawn as five sub-sheets, see `doc/front.rst`), `reg_ota`, `dac`, `level_shifter`, `bias`, and `comparator`, which is built and tested alone and not yet used by the macro |
 | `spice/` | Hand-written levels above: `balcor_core` and the macro `balcor` |
 | `rtl/` | The sequencer in SystemVerilog, and its co-simulation top |
 | `models/` | The panel's TFT in Verilog-A |
 | `benches/` | ngspice decks and command benches, and the panel |
 | `balcor/` | Python measurements and the trim search |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the review table and the design failures |
+| `doc/` | Design notes (sequencer, front, comparator), the review table and the design failures |
