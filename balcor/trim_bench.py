@@ -19,9 +19,12 @@ LEAD = 4
 # settle when the operating point fails and the run starts from a transient one.
 SETTLE = 200
 TAIL = 5
-# The window opens after the boost, which runs codes below 128 at eight times
-# their current for the first 40 cycles of the program step.
-SLOPE_WINDOW = (134, 160)
+SLOPE_WINDOW = (120, 160)
+RELTOL = 1e-5
+
+# Codes below 128 run at eight times their current for the first 40 cycles of the
+# program step, so a line at such a code is read from cycle 134, after the boost.
+BOOSTED_SLOPE_WINDOW = (134, 160)
 BOOST_CYCLES = 40
 BOOST_FACTOR = 8
 
@@ -87,6 +90,12 @@ def bit_intervals(program_cycles, dac_code, bit):
     if after and end < 98 + p:
         return [(end, 98 + p)]
     return []
+
+
+def slope_window(dac_code):
+    """Cycles of a line's program step over which its data-line slope is read."""
+    code = _code(dac_code, DAC_BITS, "dac_code")
+    return BOOSTED_SLOPE_WINDOW if 0 < code < 128 else SLOPE_WINDOW
 
 
 def line_period(program_cycles):
@@ -177,7 +186,9 @@ def session_deck(title, header, netlist, project, temp, cores, program_cycles, d
     shared, bits = session_intervals(program_cycles, dac_codes)
     stop = (SETTLE + len(dac_codes) * line_period(program_cycles)) * CLOCK
 
-    lines = [title, f".include {header}", f".temp {temp:g}", f".include {netlist}",
+    # One trim step moves Cst1 by about 12 uV, below what reltol=1e-4 resolves on a
+    # 0.9 V node: at ff_hot two adjacent codes read backwards, so the search runs tighter.
+    lines = [title, f".include {header}", f".temp {temp:g}", f".option reltol={RELTOL:g}", f".include {netlist}",
              f".include {project}/spice/balcor_core.spice", f".include {project}/benches/panel.spice", ""]
 
     # supplies, references and scan

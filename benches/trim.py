@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from balcor.measure import MeasurementError  # noqa: E402
 from balcor.trim_bench import (  # noqa: E402
     CLOCK, LEAD, LONG_PROGRAM, SHORT_PROGRAM, TRIM_BITS, Core, Session, calibrated_search, data_line_slopes,
-    line_start, pixel_currents_na, programmed_time, session_deck, trim_commands)
+    line_start, pixel_currents_na, programmed_time, session_deck, slope_window, trim_commands)
 
 SEARCH_TEMP = 27
 
@@ -69,7 +69,8 @@ def search(folder, header, netlist, vdd):
             simulation.advance(pause_after(line, SHORT_PROGRAM))
             data = f"search_{line}.txt"
             simulation.write(data, saves)
-            slopes = data_line_slopes(folder / data, names, line_start(line, SHORT_PROGRAM))
+            window = slope_window(max(dac_codes[line].values()))
+            slopes = data_line_slopes(folder / data, names, line_start(line, SHORT_PROGRAM), window)
             line += 1
             return slopes
 

@@ -243,3 +243,25 @@ Column bench started with the pixel on
   bench within 0.01 nA. Because Cb is not fully recentred (sink_recentred), the
   10 nA line that follows moved by 0.18 nA at 30 cm2/Vs and Cb's spread fell
   from 219 to 121 mV.
+
+Trim search read two codes backwards at ff_hot
+  Once the front was drawn as sub-sheets, ngspice met its devices in another
+  order, and the trim search at ff_hot read code 35 of the low-mobility core
+  9 pA below code 34 and stopped on its own direction check. One trim step moves
+  Cst1 by about 12 uV, while reltol=1e-4 allows about 90 uV of error on a 0.9 V
+  node, so the readings of adjacent codes were at the simulator's resolution.
+  The trim decks now run at reltol=1e-5. The same search then reads steps of 77
+  to 89 pA between adjacent codes and ends on code 36 or 37 (trim bench at
+  ff_hot, schematic), for about 1.5 times the CPU. The zero-data lines are read
+  again from cycle 120, and only the code-1 calibration line from cycle 134.
+
+Start-up bench stopped on the vddl ramp
+  Once the co-simulated sequencer put out its idle state from the operating
+  point, its high phases stood at 1.2 V at the kit buffers' inputs while their
+  vddl was still ramping, which no sequencer on that supply can do, and after
+  the front's device order changed the start-up bench stopped with a time step
+  too small on a phase net at ff_hot. Each macro in the bench now sees the
+  phases scaled to its own vddl, through 100 Ohm and 10 fF of wire. The bench
+  then stopped at 18.1 us at ss_cold, where the level shifters of macro a flip
+  together, and raising the iteration limit did not help. At reltol=1e-5 the
+  bench passes at the three corners and both mobilities.

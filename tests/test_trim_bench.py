@@ -123,6 +123,7 @@ def test_deck_sets_27_c_after_the_header():
     lines = deck().split("\n")
     assert lines[0] == "Title"
     assert lines.index(".include head.spice") < lines.index(".temp 27") < lines.index(".include cells.spice")
+    assert lines.index(".include head.spice") < lines.index(".option reltol=1e-05")
     assert lines[-3:] == [".endc", ".end", ""]
 
 
@@ -345,3 +346,14 @@ def test_bench_needs_the_signoff_settings(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "cold")
     with pytest.raises(MeasurementError):
         command.settings()
+
+
+def test_slope_window_opens_after_the_boost():
+    assert bench.slope_window(0) == (120, 160)
+    assert bench.slope_window(1) == (134, 160)
+    assert bench.slope_window(127) == (134, 160)
+    assert bench.slope_window(128) == (120, 160)
+    assert bench.BOOSTED_SLOPE_WINDOW[0] > 92 + bench.BOOST_CYCLES
+    with pytest.raises(MeasurementError):
+        bench.slope_window(1024)
+
