@@ -42,61 +42,64 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| error_1u_typical | at least -1, at most 1 | -0.81467 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_1u | at least -2, at most 2 | -1.8742 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_10n | at least -1.5, at most 1.5 | -4.8771 | nA | ff_hot | schematic | missed on the schematic |
+| error_1u_typical | at least -1, at most 1 | -0.81737 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_1u | at least -2, at most 2 | -1.8693 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_10n | at least -1.5, at most 1.5 | -0.30837 | nA | ff_hot | schematic | met on the schematic |
 | error_10n_mismatch | at least -1.5, at most 1.5 |  | nA |  | not measured | not measured |
 | residual_trimmed | at least -0.4, at most 0.4 |  | nA |  | not measured | not measured |
-| error_1n_stretch | at least -0.5, at most 0.5 | -0.97466 | nA | tt | schematic | missed on the schematic (stretch) |
+| error_1n_stretch | at least -0.5, at most 0.5 | -0.94753 | nA | ff_hot | schematic | missed on the schematic (stretch) |
 | phase_margin_reg | at least 55 | 99.86 | deg | ss_cold icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
 | phase_margin_a1 | at least 45 | 47.69 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
 | phase_margin_balance | at least 45 | 56.84 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
 | phase_margin_program | at least 45 | 59.72 | deg | ss_cold data_code=1000 icol=1e-05 pixel_mu=30 | schematic | met on the schematic |
-| noise_183u | at most 2.5 | 16.971 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
+| noise_183u | at most 2.5 | 16.967 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
 | noise_10u_stretch | at most 0.5 | 15.886 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
-| power_typical | at most 0.6 | 0.59905 | mW | tt pixel_mu=3 | schematic | met on the schematic |
-| function_typical | at most 0 | 1 |  | tt | schematic | missed on the schematic |
-| function | at most 0 | 1 |  | tt | schematic | missed on the schematic |
-| startup | at most 0 |  |  |  | not measured | not measured |
+| power_typical | at most 0.6 | 0.59993 | mW | tt pixel_mu=3 | schematic | met on the schematic |
+| function_typical | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
+| function | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
+| startup | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | model_agreement | at least -0.5, at most 0.5 |  | % |  | not measured | not measured |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_setup_slack | at least 0 |  | ns |  | not measured | not measured |
 | sequencer_hold_slack | at least 0 |  | ns |  | not measured | not measured |
 | sequencer_route | at most 0 |  |  |  | not measured | not measured |
-| sink_recentred | at most 20 | 284.84 | mV | ss_cold | schematic | missed on the schematic |
+| sink_recentred | at most 20 | 131.33 | mV | ff_hot pixel_mu=3 | schematic | missed on the schematic |
 <!-- results end -->
 
 ## Simulation cost
 
 The sequencer's 20 MHz clock is made inside the co-simulated Verilog, so no
-clock edge reaches the analog solver. In `signoff sim` runs of the schematic at
-the typical corner, the whole circuit (one macro, every phase through its kit
-buffer and level shifter) costs 2.4 s of CPU per simulated microsecond in the
-column bench, against 5.4 s while the clock came from an analog source, and 2.2
-to 2.3 s at ss_cold and ff_hot. The target is 2 s. The program and power
-benches now take their phases from the sequencer as well and cost 3.3 to 3.7 s
-per microsecond, against 2.3 to 2.9 s with PWL phases, because ngspice lowers
-trtol from 7 to 1 for the whole circuit whenever XSPICE devices are present
-(see Sequencer, Co-simulation). One trim run (both mobilities, the 27 C search,
-then the 10 nA and 1 nA long lines) takes about 2.7 minutes of CPU, within its
-4-minute target. The CI run named above predates the clock's move. It took 29
-minutes on 8 cores from a fresh clone with an empty HOME, within the 30-minute
-target, though an earlier run of the same benches took 33, and its three column
-runs, then two macros each on an analog clock, took 22 of them. The ngspice
-analysis time of every deck run of that sign-off run, by bench (the command
-benches print their own `cpu_s`):
+clock edge reaches the analog solver. The program, power, column and start-up
+benches take their phases from it, and the trim bench still writes its own phase
+sources from a copy of the line table. In the CI run named above
+(schematic), the whole circuit, one macro with every phase through its kit
+buffer and level shifter, costs 2.8 to 3.1 s of CPU per simulated microsecond in
+the column bench (51.2 us, 146 to 157 s a run) against a target of 2 s, so the
+target is still missed. While the clock came from an analog source the same
+bench cost 5.4 s per microsecond. The program and power benches cost 3.6 to
+4.4 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
+circuit once XSPICE devices are present (see `doc/sequencer.rst`). The trim
+decks run at reltol=1e-5, because one trim step is below what 1e-4 resolves,
+and a trim run takes 2.3 to 2.6 minutes of CPU, within its 3-minute target. The
+start-up bench runs two macros through both supply orders and the first line
+(37 us) at reltol=1e-5, in 4.0 to 4.5 minutes of CPU a run against a 1-minute
+target. The whole CI run, from a fresh clone with an empty HOME, took 12 minutes
+on 8 cores and 79 CPU-minutes in all, within the 30 minutes and 160 CPU-minutes
+it is allowed. The ngspice analysis time of every deck run of that sign-off run,
+by bench (the trim and noise command benches print their own `cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 116 | 18 |
-| balance_loop | 12 | 93 | 14 |
-| column | 3 | 3780 | 1288 |
-| power | 2 | 179 | 90 |
-| program | 6 | 379 | 75 |
-| program_loop | 24 | 293 | 26 |
-| reg_loop | 12 | 69 | 9 |
+| a1_loop | 12 | 72 | 10 |
+| balance_loop | 12 | 54 | 8 |
+| column | 6 | 911 | 157 |
+| power | 2 | 260 | 131 |
+| program | 6 | 297 | 53 |
+| program_loop | 24 | 166 | 13 |
+| reg_loop | 12 | 40 | 5 |
+| startup | 6 | 1528 | 269 |
 <!-- cpu end -->
 
 ## Using it
