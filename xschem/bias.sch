@@ -6,36 +6,36 @@ V {}
 S {}
 E {}
 C {ipin.sym} -260 -60 0 0 {name=p1 lab=ibias}
-C {opin.sym} 860 -170 0 0 {name=p2 lab=ib_reg}
-C {opin.sym} 1200 -170 0 0 {name=p3 lab=ib_a1}
-C {opin.sym} 1540 -170 0 0 {name=p4 lab=ib_gm}
-C {opin.sym} 1880 -170 0 0 {name=p5 lab=ib_s}
-C {opin.sym} 520 -170 0 0 {name=p6 lab=ib_dac}
-C {iopin.sym} -260 -260 0 1 {name=p7 lab=vdda}
+C {opin.sym} 740 -170 0 0 {name=p2 lab=ib_reg}
+C {opin.sym} 1010 -170 0 0 {name=p3 lab=ib_a1}
+C {opin.sym} 1280 -170 0 0 {name=p4 lab=ib_gm}
+C {opin.sym} 1550 -170 0 0 {name=p5 lab=ib_s}
+C {opin.sym} 470 -170 0 0 {name=p6 lab=ib_dac}
+C {iopin.sym} -260 -250 0 1 {name=p7 lab=vdda}
 C {iopin.sym} -260 320 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 1 {name=Mref l=120u w=60u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 1 {name=Mcin l=1u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 140 0 0 {name=Mdac l=120u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=Mcdac l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 140 0 0 {name=Mreg l=37.3u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=Mcreg l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 140 0 0 {name=Ma1 l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=Mca1 l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 140 0 0 {name=Mgm l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=Mcgm l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 140 0 0 {name=Ms l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=Mcs l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 390 140 0 0 {name=Mdac l=120u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 390 0 0 0 {name=Mcdac l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 140 0 0 {name=Mreg l=37.3u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 0 0 0 {name=Mcreg l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 930 140 0 0 {name=Ma1 l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 930 0 0 0 {name=Mca1 l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=Mgm l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mcgm l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1470 140 0 0 {name=Ms l=37.3u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1470 0 0 0 {name=Mcs l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 110 250 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} -140 -30 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 850 -80 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 1190 -80 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 1530 -80 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 1870 -80 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 510 -80 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X hide_texts=true}
-T {Bias: cascoded NMOS mirror of the bench current into five block currents} -300 -360 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 730 -80 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 1000 -80 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 1270 -80 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 1540 -80 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 460 -80 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X hide_texts=true}
+T {Bias: cascoded NMOS mirror of the bench current into five block currents} -300 -330 0 0 0.4 0.4 {}
 T {The bench current sets every branch, so the block has no
 other stable state and needs no start-up circuit.
-vdda is not used inside.} -200 -275 0 0 0.25 0.25 {}
+vdda is not used inside.} -200 -265 0 0 0.25 0.25 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vss}
 T {Mcin 40u/1u ng=10
 Input cascode diode, ten 4u/1u
@@ -55,159 +55,161 @@ line.} -280 -30 0 0 0.2 0.2 {}
 T {C1 20f
 Estimated wire load of
 the mirror gate line.} 125 235 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 460 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 510 -50 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 370 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 410 0 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 -50 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {Mcdac 4u/1u ng=1
 One cascode finger at
-Mcin's density.} 490 10 0 0 0.2 0.2 {}
+Mcin's density.} 440 10 0 0 0.2 0.2 {}
 T {Mdac 6u/120u ng=1
-One 6u/120u finger gives 1
-uA. 720 um2 and 6 um of
-width hold its mismatch
-near 0.1 %.} 490 115 0 0 0.2 0.2 {}
+One 6u/120u finger
+gives 1 uA. 720 um2
+and 6 um of width hold
+its mismatch near
+0.1 %.} 440 115 0 0 0.2 0.2 {}
 T {C7 30f
-Estimated wire load of
-the route to the
-block.} 525 -105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 760 0 0 0 {name=l5 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 800 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 850 -50 0 1 {name=l7 sig_type=std_logic lab=vss}
+Estimated wire
+load of the route
+to the block.} 475 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 0 0 0 {name=l5 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 680 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 730 -50 0 1 {name=l7 sig_type=std_logic lab=vss}
 T {Mcreg 16u/1u ng=4
 4 cascode fingers at
-Mcin's density.} 830 10 0 0 0.2 0.2 {}
+Mcin's density.} 710 10 0 0 0.2 0.2 {}
 T {Mreg 8u/37.3u ng=4
-4 compact 2u fingers give
-4 uA. L of 37.3u, not 40u,
-offsets their narrow-width
-loss against Mref.} 830 115 0 0 0.2 0.2 {}
+4 compact 2u fingers
+give 4 uA. L of 37.3u,
+not 40u, offsets their
+narrow-width loss
+against Mref.} 710 115 0 0 0.2 0.2 {}
 T {C3 30f
-Estimated wire load of
-the route to the
-block.} 865 -105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 0 0 0 {name=l8 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1140 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1190 -50 0 1 {name=l10 sig_type=std_logic lab=vss}
+Estimated wire
+load of the route
+to the block.} 745 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 910 0 0 0 {name=l8 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 950 0 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 -50 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {Mca1 20u/1u ng=5
 5 cascode fingers at
-Mcin's density.} 1170 10 0 0 0.2 0.2 {}
+Mcin's density.} 980 10 0 0 0.2 0.2 {}
 T {Ma1 10u/37.3u ng=5
-5 compact fingers give 5
-uA.} 1170 115 0 0 0.2 0.2 {}
+5 compact fingers give
+5 uA.} 980 115 0 0 0.2 0.2 {}
 T {C4 30f
-Estimated wire load of
-the route to the
-block.} 1205 -105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1440 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1480 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1530 -50 0 1 {name=l13 sig_type=std_logic lab=vss}
+Estimated wire
+load of the route
+to the block.} 1015 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1220 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 -50 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {Mcgm 20u/1u ng=5
 5 cascode fingers at
-Mcin's density.} 1510 10 0 0 0.2 0.2 {}
+Mcin's density.} 1250 10 0 0 0.2 0.2 {}
 T {Mgm 10u/37.3u ng=5
-5 compact fingers give 5
-uA.} 1510 115 0 0 0.2 0.2 {}
+5 compact fingers give
+5 uA.} 1250 115 0 0 0.2 0.2 {}
 T {C5 30f
-Estimated wire load of
-the route to the
-block.} 1545 -105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1820 0 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1870 -50 0 1 {name=l16 sig_type=std_logic lab=vss}
+Estimated wire
+load of the route
+to the block.} 1285 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1450 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1490 0 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 -50 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Mcs 20u/1u ng=5
 5 cascode fingers at
-Mcin's density.} 1850 10 0 0 0.2 0.2 {}
+Mcin's density.} 1520 10 0 0 0.2 0.2 {}
 T {Ms 10u/37.3u ng=5
-5 compact fingers give 5
-uA.} 1850 115 0 0 0.2 0.2 {}
+5 compact fingers give
+5 uA.} 1520 115 0 0 0.2 0.2 {}
 T {C6 30f
-Estimated wire load of
-the route to the
-block.} 1885 -105 0 0 0.2 0.2 {}
-N -260 -60 -140 -60 {lab=ibias}
-N -140 -60 -20 -60 {lab=ibias}
-N -20 -60 -20 -30 {lab=ibias}
-N -20 -60 40 -60 {lab=ibias}
-N 40 -60 40 0 {lab=ibias}
-N 40 0 20 0 {lab=ibias}
-N -20 30 -20 80 {lab=ng}
-N -20 80 -20 110 {lab=ng}
-N -20 80 40 80 {lab=ng}
-N 40 80 40 140 {lab=ng}
-N 20 140 40 140 {lab=ng}
-N 40 140 40 220 {lab=ng}
-N -20 140 -40 140 {lab=vss}
-N -40 140 -40 170 {lab=vss}
-N -40 170 -20 170 {lab=vss}
-N -20 170 -20 320 {lab=vss}
-N -140 0 -140 320 {lab=vss}
-N 110 280 110 320 {lab=vss}
-N 40 220 400 220 {lab=ng}
-N 400 220 740 220 {lab=ng}
-N 740 220 1080 220 {lab=ng}
-N 1080 220 1420 220 {lab=ng}
-N 1420 220 1760 220 {lab=ng}
-N -260 320 -140 320 {lab=vss}
-N -140 320 -20 320 {lab=vss}
-N -20 320 110 320 {lab=vss}
-N 110 320 460 320 {lab=vss}
-N 460 320 800 320 {lab=vss}
-N 800 320 1140 320 {lab=vss}
-N 1140 320 1480 320 {lab=vss}
-N 1480 320 1820 320 {lab=vss}
-N -260 -260 -220 -260 {lab=vdda}
-N 400 220 400 140 {lab=ng}
-N 400 140 420 140 {lab=ng}
-N 460 140 480 140 {lab=vss}
-N 480 140 480 170 {lab=vss}
-N 480 170 460 170 {lab=vss}
-N 460 170 460 320 {lab=vss}
-N 460 30 460 110 {lab=x_dac}
-N 460 -30 460 -110 {lab=ib_dac}
-N 460 -110 460 -170 {lab=ib_dac}
-N 460 -170 520 -170 {lab=ib_dac}
-N 460 -110 510 -110 {lab=ib_dac}
-N 740 220 740 140 {lab=ng}
-N 740 140 760 140 {lab=ng}
-N 800 140 820 140 {lab=vss}
-N 820 140 820 170 {lab=vss}
-N 820 170 800 170 {lab=vss}
-N 800 170 800 320 {lab=vss}
-N 800 30 800 110 {lab=x_reg}
-N 800 -30 800 -110 {lab=ib_reg}
-N 800 -110 800 -170 {lab=ib_reg}
-N 800 -170 860 -170 {lab=ib_reg}
-N 800 -110 850 -110 {lab=ib_reg}
-N 1080 220 1080 140 {lab=ng}
-N 1080 140 1100 140 {lab=ng}
-N 1140 140 1160 140 {lab=vss}
-N 1160 140 1160 170 {lab=vss}
-N 1160 170 1140 170 {lab=vss}
-N 1140 170 1140 320 {lab=vss}
-N 1140 30 1140 110 {lab=x_a1}
-N 1140 -30 1140 -110 {lab=ib_a1}
-N 1140 -110 1140 -170 {lab=ib_a1}
-N 1140 -170 1200 -170 {lab=ib_a1}
-N 1140 -110 1190 -110 {lab=ib_a1}
-N 1420 220 1420 140 {lab=ng}
-N 1420 140 1440 140 {lab=ng}
-N 1480 140 1500 140 {lab=vss}
-N 1500 140 1500 170 {lab=vss}
-N 1500 170 1480 170 {lab=vss}
-N 1480 170 1480 320 {lab=vss}
-N 1480 30 1480 110 {lab=x_gm}
-N 1480 -30 1480 -110 {lab=ib_gm}
-N 1480 -110 1480 -170 {lab=ib_gm}
-N 1480 -170 1540 -170 {lab=ib_gm}
-N 1480 -110 1530 -110 {lab=ib_gm}
-N 1760 220 1760 140 {lab=ng}
-N 1760 140 1780 140 {lab=ng}
-N 1820 140 1840 140 {lab=vss}
-N 1840 140 1840 170 {lab=vss}
-N 1840 170 1820 170 {lab=vss}
-N 1820 170 1820 320 {lab=vss}
-N 1820 30 1820 110 {lab=x_s}
-N 1820 -30 1820 -110 {lab=ib_s}
-N 1820 -110 1820 -170 {lab=ib_s}
-N 1820 -170 1880 -170 {lab=ib_s}
-N 1820 -110 1870 -110 {lab=ib_s}
+Estimated wire
+load of the route
+to the block.} 1555 -150 0 0 0.2 0.2 {}
+N -260 -60 -140 -60 {}
+N -140 -60 -20 -60 {}
+N -20 -60 -20 -30 {}
+N -20 -60 40 -60 {}
+N 40 -60 40 0 {}
+N 40 0 20 0 {}
+N -20 30 -20 80 {}
+N -20 80 -20 110 {}
+N -20 80 40 80 {}
+N 40 80 40 140 {}
+N 20 140 40 140 {}
+N 40 140 40 220 {}
+N -20 140 -40 140 {}
+N -40 140 -40 170 {}
+N -40 170 -20 170 {}
+N -20 170 -20 320 {}
+N -140 0 -140 320 {}
+N 110 280 110 320 {}
+N 40 220 350 220 {}
+N 350 220 620 220 {}
+N 620 220 890 220 {}
+N 890 220 1160 220 {}
+N 1160 220 1430 220 {}
+N -260 320 -140 320 {}
+N -140 320 -20 320 {}
+N -20 320 110 320 {}
+N 110 320 410 320 {}
+N 410 320 680 320 {}
+N 680 320 950 320 {}
+N 950 320 1220 320 {}
+N 1220 320 1490 320 {}
+N -260 -250 -220 -250 {}
+N 350 220 350 140 {}
+N 350 140 370 140 {}
+N 410 140 430 140 {}
+N 430 140 430 170 {}
+N 430 170 410 170 {}
+N 410 170 410 320 {}
+N 410 30 410 110 {}
+N 410 -30 410 -110 {}
+N 410 -110 410 -170 {}
+N 410 -170 470 -170 {}
+N 410 -110 460 -110 {}
+N 620 220 620 140 {}
+N 620 140 640 140 {}
+N 680 140 700 140 {}
+N 700 140 700 170 {}
+N 700 170 680 170 {}
+N 680 170 680 320 {}
+N 680 30 680 110 {}
+N 680 -30 680 -110 {}
+N 680 -110 680 -170 {}
+N 680 -170 740 -170 {}
+N 680 -110 730 -110 {}
+N 890 220 890 140 {}
+N 890 140 910 140 {}
+N 950 140 970 140 {}
+N 970 140 970 170 {}
+N 970 170 950 170 {}
+N 950 170 950 320 {}
+N 950 30 950 110 {}
+N 950 -30 950 -110 {}
+N 950 -110 950 -170 {}
+N 950 -170 1010 -170 {}
+N 950 -110 1000 -110 {}
+N 1160 220 1160 140 {}
+N 1160 140 1180 140 {}
+N 1220 140 1240 140 {}
+N 1240 140 1240 170 {}
+N 1240 170 1220 170 {}
+N 1220 170 1220 320 {}
+N 1220 30 1220 110 {}
+N 1220 -30 1220 -110 {}
+N 1220 -110 1220 -170 {}
+N 1220 -170 1280 -170 {}
+N 1220 -110 1270 -110 {}
+N 1430 220 1430 140 {}
+N 1430 140 1450 140 {}
+N 1490 140 1510 140 {}
+N 1510 140 1510 170 {}
+N 1510 170 1490 170 {}
+N 1490 170 1490 320 {}
+N 1490 30 1490 110 {}
+N 1490 -30 1490 -110 {}
+N 1490 -110 1490 -170 {}
+N 1490 -170 1550 -170 {}
+N 1490 -110 1540 -110 {}
