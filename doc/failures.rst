@@ -265,3 +265,11 @@ Start-up bench stopped on the vddl ramp
   then stopped at 18.1 us at ss_cold, where the level shifters of macro a flip
   together, and raising the iteration limit did not help. At reltol=1e-5 the
   bench passes at the three corners and both mobilities.
+
+Internal net names lost in the redrawn leaves
+  Drawn with wires instead of labels, the nets inside bias, reg_ota and dac took
+  xschem's own names (net1 and so on), because xschem ignores a name set on a
+  wire. No bench probes a net inside these cells, and each cell's netlist was
+  compared device by device with the old one and its bench gives the same
+  figures, so the names were left as xschem writes them. A net that a bench
+  must probe is drawn with lab_wire, as on front's top sheet.

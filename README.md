@@ -120,7 +120,7 @@ OpenVAF, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `front` (the column front, drawn as five sub-sheets, see `doc/front.rst`), `reg_ota`, `dac`, `level_shifter`, `bias`, and `comparator`, which is built and tested alone and not yet used by the macro |
+| `xschem/` | Leaf cells, each drawn with wires (pictures in `doc/`): `front` (the column front, as five sub-sheets, see `doc/front.rst`), `reg_ota`, `dac`, `level_shifter`, `bias`, and `comparator`, which is built and tested alone and not yet used by the macro |
 | `spice/` | Hand-written levels above: `balcor_core` and the macro `balcor` |
 | `rtl/` | The sequencer in SystemVerilog, and its co-simulation top |
 | `models/` | The panel's TFT in Verilog-A |
