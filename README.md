@@ -74,32 +74,32 @@ clock edge reaches the analog solver. The program, power, column and start-up
 benches take their phases from it, and the trim bench still writes its own phase
 sources from a copy of the line table. In the CI run named above
 (schematic), the whole circuit, one macro with every phase through its kit
-buffer and level shifter, costs 2.8 to 3.1 s of CPU per simulated microsecond in
-the column bench (51.2 us, 146 to 157 s a run) against a target of 2 s, so the
+buffer and level shifter, costs 2.9 to 3.4 s of CPU per simulated microsecond in
+the column bench (51.2 us, 150 to 173 s a run) against a target of 2 s, so the
 target is still missed. While the clock came from an analog source the same
-bench cost 5.4 s per microsecond. The program and power benches cost 3.6 to
-4.4 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
+bench cost 5.4 s per microsecond. The program and power benches cost 4.0 to
+5.1 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
 circuit once XSPICE devices are present (see `doc/sequencer.rst`). The trim
 decks run at reltol=1e-5, because one trim step is below what 1e-4 resolves,
 and a trim run takes 2.3 to 2.6 minutes of CPU, within its 3-minute target. The
 start-up bench runs two macros through both supply orders and the first line
-(37 us) at reltol=1e-5, in 4.0 to 4.5 minutes of CPU a run against a 1-minute
-target. The whole CI run, from a fresh clone with an empty HOME, took 12 minutes
-on 8 cores and 79 CPU-minutes in all, within the 30 minutes and 160 CPU-minutes
+(37 us) at reltol=1e-5, in 4.2 to 4.9 minutes of CPU a run against a 1-minute
+target. The whole CI run, from a fresh clone with an empty HOME, took 13 minutes
+on 8 cores and 85 CPU-minutes in all, within the 30 minutes and 160 CPU-minutes
 it is allowed. The ngspice analysis time of every deck run of that sign-off run,
 by bench (the trim and noise command benches print their own `cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 72 | 10 |
-| balance_loop | 12 | 54 | 8 |
-| column | 6 | 911 | 157 |
-| power | 2 | 260 | 131 |
-| program | 6 | 297 | 53 |
-| program_loop | 24 | 166 | 13 |
-| reg_loop | 12 | 40 | 5 |
-| startup | 6 | 1528 | 269 |
+| a1_loop | 12 | 69 | 10 |
+| balance_loop | 12 | 53 | 8 |
+| column | 6 | 975 | 173 |
+| power | 2 | 286 | 143 |
+| program | 6 | 332 | 64 |
+| program_loop | 24 | 171 | 15 |
+| reg_loop | 12 | 31 | 4 |
+| startup | 6 | 1645 | 294 |
 <!-- cpu end -->
 
 ## Using it
