@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/balcor*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists sim check test signoff clean
+.PHONY: all build netlists sim flow check test signoff clean
 
 all: build
 
@@ -35,6 +35,10 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 sim: build
 	signoff sim signoff/balcor.toml program --corner tt --at data_code=1000
+
+# Sequencer through OpenROAD-flow-scripts; the sequencer_flow bench runs it in sign-off
+flow:
+	bash flow/sequencer.sh
 
 test: build
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -142,3 +142,77 @@ The column bench costs 2.2 to 2.3 s/us at ss_cold and ff_hot. The program and
 power benches are slower than with PWL phases only because of trtol: the program
 bench with PWL phases at trtol 1 takes the same time, and its four figures
 (codes 1000 and 10 at both mobilities) agree with the sequencer's within 0.01 nA.
+
+Place and route
+---------------
+
+``flow/sequencer.sh`` (``make flow``) takes ``rtl/sequencer.sv`` through the
+stock OpenROAD-flow-scripts in ``FLOW_HOME`` on the ihp-sg13g2 platform with
+the kit's sg13g2 cells at vddl: Yosys with the flow's default reader,
+floorplan at 40 % utilization, placement, clock tree, global and detailed
+routing, fillers and the final report and GDS. It rebuilds ``build/flow`` from
+scratch on every call, runs make from there so that nothing lands in
+``FLOW_HOME``, and gives the flow two threads. The flow's own LVS target is
+not run. The ``sequencer_flow`` bench runs the script during sign-off and
+prints the three figures that the sequencer's timing and routing rows judge.
+
+The flow repairs and times both corners of the kit's Liberty at once
+(``CORNERS = slow fast``). The slow corner is sg13g2 at 1.08 V and 125 C, the
+fast one at 1.32 V and -40 C, so they bracket the logic's 1.08 to 1.32 V and
+-20 to 70 C. Every delay carries a 5 % derate (0.95 early, 1.05 late) from the
+SDC. One extraction with the platform's OpenRCX rules serves both corners.
+
+=====================  ==========================================================
+Constraint             Value
+=====================  ==========================================================
+clk                    50 ns (20 MHz), uncertainty 0.5 ns for setup, 0.1 ns for hold
+line, addr_long, data  10 ns late and 1 ns early after clk
+Every input            driven by an sg13g2_buf_2
+Every output           10 ns late and 0 ns early before clk, 15 fF load (a kit
+                       buffer on vddl and its wire to the level shifter)
+rst_n                  asynchronous, a 10 ns bound to every reset pin, no removal check
+=====================  ==========================================================
+
+A release of ``rst_n`` needs no recovery timing against clk, because at the
+first edge after it every register but ``line_last`` loads its reset value again
+(``line_last`` still holds 1, so no line can start). The SDC therefore only
+bounds the reset net.
+
+Three settings work around the platform on this kit:
+
+- The cells' fanout limit of 8 binds the clock tree too, so clock leaves take
+  at most 8 sinks (``CTS_CLUSTER_SIZE``) and the tree has a buffer every 50 um
+  (``CTS_BUF_DISTANCE``). At 100 um the root buffer drove 16 leaves.
+- Routing tracks lie on the cells' grid, 0.48 um in x and 0.42 um in y on
+  Metal1 to Metal5, and global routing keeps 30 % of each layer's capacity
+  back (``flow/tracks.tcl``, ``flow/fastroute.tcl``).
+- The fillers are placed after detailed routing, which never sees them, so
+  the kit's decap cells are left out of ``FILL_CELLS``.
+
+Repair aims for 0.1 ns of hold and 0.5 ns of setup margin at both corners.
+
+``flow/timing.tcl`` then loads the final database with one corner's Liberty
+at a time, the extracted SPEF and the SDC, and writes OpenSTA's units, the worst
+slack of the max checks (setup, recovery and the reset bound) and of the min
+checks (hold), and the number of markers that detailed routing left in the
+database. ``balcor/flow_report.py`` reads both reports, converts the slack to
+ns and prints the worst of the two corners.
+
+The figures below come from ``signoff sim signoff/balcor.toml sequencer_flow``,
+run of 2026-12-22, on the routed sequencer. Two other runs of the same flow
+gave the same figures. The run took 1.7 minutes and 2.0 CPU-minutes.
+
+=================================  ============  ===========
+Figure                             Slow corner   Fast corner
+=================================  ============  ===========
+Worst slack of the max checks      8.127 ns      8.916 ns
+Worst slack of the min checks      0.393 ns      0.105 ns
+Detailed routing violations        0             0
+=================================  ============  ===========
+
+The setup figure is the reset bound at a flip-flop's reset pin. The worst path
+between registers has 46.2 ns of setup slack at the slow corner, so the logic
+has a wide margin at 20 MHz. The hold figure is the code register
+feeding itself back through its load multiplexer at the fast corner, after the
+0.1 ns hold uncertainty. Synthesis gives 353 cells with 71 flip-flops. The die
+is 160 um square, with a 17.5 um margin around the core for the power rings.

@@ -114,7 +114,9 @@ The project needs the `signoff` command, which judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`, with its
 reason. Other tools: ngspice 45 with XSPICE and OSDI, Icarus Verilog, xschem,
-OpenVAF, and the IHP SG13G2 kit under `PDK_ROOT`.
+OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME` (with its Yosys, OpenROAD and
+KLayout) for the sequencer's place and route, and the IHP SG13G2 kit under
+`PDK_ROOT`.
 
 ## Layout of the sources
 
