@@ -8,6 +8,9 @@ Balcor dac bench: code steps, gain, linearity, settling and supply current
 .param vsup=3.0
 .temp 27
 .option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node, because at ss with bcs resistors the operating
+* point fails without it and the transient starts from ib at -3e15 V.
+.option rshunt=1e12
 
 * supplies and reference
 vdd vdda 0 {vsup}
