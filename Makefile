@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/balcor*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists sim check test signoff clean
+.PHONY: all build netlists sim check test signoff crossings clean
 
 all: build
 
@@ -43,6 +43,24 @@ signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
+
+# Each block's shortest bench at the crossings of the corner ranges, outside CI.
+# The block benches pin .temp 27 for their own tests, and that would override
+# the corner's temperature, so the run takes copies without it.
+CROSSINGS := crossings/balcor_crossings.toml
+CROSSINGS_OUT := build/signoff/balcor_crossings
+CROSSINGS_RUN := signoff run $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)
+CROSSING_DECKS := $(patsubst %,build/crossings/%.spice,bias dac level_shifter comparator)
+
+build/crossings/%.spice: benches/%.spice
+	@mkdir -p $(@D)
+	sed '/^\.temp /d' $< > $@
+
+# The page is written whatever the verdict, then a failed run still fails the target.
+crossings: build $(CROSSING_DECKS)
+	@status=0; $(CROSSINGS_RUN) || status=$$?; \
+	$(PYTHON) scripts/crossings_table.py --run $(CROSSINGS_OUT) --config $(CROSSINGS) \
+	  --command "$(CROSSINGS_RUN)" --out doc/crossings.rst && exit $$status
 
 clean:
 	rm -rf build

@@ -109,6 +109,7 @@ by bench (the trim and noise command benches print their own `cpu_s`):
 | `make build` | Netlists the xschem leaf cells, compiles the TFT model with OpenVAF and the sequencer with Icarus, all into `build/` |
 | `make sim` | Builds what it needs and runs one whole-circuit line at typical, printing the programmed current and error at both mobilities |
 | `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Runs each block's shortest bench at the four crossings of the corner ranges (`crossings/balcor_crossings.toml`, outside CI, two cores, about 15 CPU-minutes) and writes `doc/crossings.rst` |
 
 The project needs the `signoff` command, which judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
@@ -127,4 +128,5 @@ OpenVAF, and the IHP SG13G2 kit under `PDK_ROOT`.
 | `benches/` | ngspice decks and command benches, and the panel |
 | `balcor/` | Python measurements and the trim search |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes (sequencer, front, comparator), the review table and the design failures |
+| `crossings/` | The configuration of the crossing corners, which CI does not run |
+| `doc/` | Design notes (sequencer, front, comparator), the review table, the design failures and the results at the crossings |
