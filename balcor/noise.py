@@ -155,6 +155,18 @@ def sample_rms(plot, f_lo, f_hi, excluded=(), output="onoise_spectrum"):
     return integrate_psd(freq, density, f_lo, f_hi)
 
 
+def effective_bandwidth(plot, f_lo, f_hi, output="onoise_spectrum"):
+    """Noise bandwidth in Hz: the output power over f_lo to f_hi divided by its density at f_lo."""
+    freq = plot.vector("frequency")
+    density = plot.vector(output)
+    if not freq[0] <= f_lo <= freq[-1]:
+        raise MeasurementError(f"f_lo = {f_lo!r} is outside the sweep, {freq[0]!r} to {freq[-1]!r} Hz")
+    floor = float(np.interp(f_lo, freq, density))
+    if not floor > 0:
+        raise MeasurementError(f"the density at {f_lo:g} Hz is {floor!r}, so no bandwidth can be referred to it")
+    return integrate_psd(freq, density, f_lo, f_hi) ** 2 / floor
+
+
 def leaf_contributions(plot, f_lo, f_hi, prefix="onoise_", output="onoise_spectrum"):
     """Rms of each elementary noise generator over f_lo to f_hi, largest first.
 

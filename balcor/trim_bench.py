@@ -28,6 +28,11 @@ BOOSTED_SLOPE_WINDOW = (134, 160)
 BOOST_CYCLES = 40
 BOOST_FACTOR = 8
 
+# Msens is parked as a diode up to cycle 43 and balanced from 46 to 89
+PARKED_CYCLE = 42
+BALANCED_CYCLE = 89
+R_NS_NOMINAL = 200e3
+
 # A slope reads the residual only while Gm stays linear and the pixel stays off
 DATA_LINE_RANGE = (0.2, 0.5)
 
@@ -67,9 +72,9 @@ def line_schedule(program_cycles, dac_code):
         "bal": [(46, 90)],
         "prog": [(92, 98 + p)],
         "trim": [(92, 98 + p)],
-        "gm_c": [(92, 112)] if fine else [(92, 98 + p)],
-        "gm_m": [(46, 70)] + ([(112, 72 + p)] if fine else []),
-        "gm_f": [(70, 90)] + ([(72 + p, 98 + p)] if fine else []),
+        "gm_c": [(92, 112)] if fine else [(46, 90), (92, 98 + p)],
+        "gm_m": [(46, 70), (112, 72 + p)] if fine else [],
+        "gm_f": [(70, 90), (72 + p, 98 + p)] if fine else [],
         "bits": [(92, 98 + p)],
     }
 
@@ -405,6 +410,19 @@ def pixel_currents_na(path, names, time):
     vectors = [f"i(vpix_{name})" for name in names]
     data = read_wrdata(path, vectors)
     return {name: 1e9 * value_at(data["x"], data[vector], time) for name, vector in zip(names, vectors)}
+
+
+def park_steps_mv(path, names, start):
+    """Each core's ns in mV while Msens is parked as a diode less ns at the end of balance.
+
+    Mb1 carries the same held current at both moments, so the step over R_ns is the
+    parked Msens current less the balanced one.
+    """
+    vectors = [f"v(ns_{name})" for name in names]
+    data = read_wrdata(path, vectors)
+    parked, balanced = (start + cycle * CLOCK for cycle in (PARKED_CYCLE, BALANCED_CYCLE))
+    return {name: 1e3 * (value_at(data["x"], data[vector], parked) - value_at(data["x"], data[vector], balanced))
+            for name, vector in zip(names, vectors)}
 
 
 def programmed_time(index, program_cycles):

@@ -17,6 +17,13 @@ xcore vdda 0 ibias vcol vpre nc x ns ns dl rego rego_ota
 + h_bits9 h_bits9_b
 + balcor_core
 
+* Mb1's gate and the sink cascode's gate are sampled in reset: the first operating
+* point sets them through the closed hold switches, then sources hold them
+vmbhold mbhold 0 1
+rmbhold mbhold xcore.xfront.mbg 1e15
+vkchold kchold 0 1
+rkchold kchold xcore.xfront.kcg 1e15
+
 * Mreg's gate: Reg sets it in the first operating point, then a source holds it
 rlink rego_ota rego 1
 vhold ghold 0 2
@@ -41,6 +48,12 @@ let g0 = v(rego)
 alter rlink = 1e15
 alter rhold = 1
 alter vhold dc = $&g0
+let mb0 = v(xcore.xfront.mbg)
+let kc0 = v(xcore.xfront.kcg)
+alter rmbhold = 1
+alter vmbhold dc = $&mb0
+alter rkchold = 1
+alter vkchold dc = $&kc0
 alter vh_cbpre dc = 0
 alter vh_cbpre_b dc = $&vdd1
 alter vh_byp dc = $&vdd1

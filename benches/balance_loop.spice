@@ -1,4 +1,4 @@
-Balancing loop gain by Tian's method, coarse Gm
+Balancing loop gain by Tian's method, Gm at its coarse level (highest Gm)
 .param icol=183e-6 pixel_mu=30 data_code=1000 vdd=3.3 vddl=1.2
 .param code={data_code} trim_code=32
 .param on_pre=1 on_cbpre=1 on_reg=1 on_byp=0 on_ref=1 on_park=1 on_sense=0 on_bal=0 on_prog=0 on_trim=0 on_gm_c=0 on_gm_m=0 on_gm_f=0
@@ -16,6 +16,13 @@ xcore vdda 0 ibias vcol vpre nc nc a x dl rego rego_ota
 + h_bits4 h_bits4_b h_bits5 h_bits5_b h_bits6 h_bits6_b h_bits7 h_bits7_b h_bits8 h_bits8_b
 + h_bits9 h_bits9_b
 + balcor_core
+
+* Mb1's gate and the sink cascode's gate are sampled in reset: the first operating
+* point sets them through the closed hold switches, then sources hold them
+vmbhold mbhold 0 1
+rmbhold mbhold xcore.xfront.mbg 1e15
+vkchold kchold 0 1
+rkchold kchold xcore.xfront.kcg 1e15
 
 * Mreg's gate: Reg sets it in the first operating point, then a source holds it
 rlink rego_ota rego 1
@@ -41,6 +48,12 @@ let g0 = v(rego)
 alter rlink = 1e15
 alter rhold = 1
 alter vhold dc = $&g0
+let mb0 = v(xcore.xfront.mbg)
+let kc0 = v(xcore.xfront.kcg)
+alter rmbhold = 1
+alter vmbhold dc = $&mb0
+alter rkchold = 1
+alter vkchold dc = $&kc0
 alter vh_cbpre dc = 0
 alter vh_cbpre_b dc = $&vdd1
 alter vh_byp dc = $&vdd1
@@ -51,8 +64,8 @@ alter vh_sense dc = $&vdd1
 alter vh_sense_b dc = 0
 alter vh_bal dc = $&vdd1
 alter vh_bal_b dc = 0
-alter vh_gm_m dc = $&vdd1
-alter vh_gm_m_b dc = 0
+alter vh_gm_c dc = $&vdd1
+alter vh_gm_c_b dc = 0
 
 * voltage run, then current run
 ac dec 40 1k 200meg

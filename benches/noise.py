@@ -42,6 +42,7 @@ BALANCE_SWITCH = ("onoise_n.xcore.xfront.xswbaln.nsg13_hv_nmos", "onoise_n.xcore
 DEGENERATION = "onoise_n.xcore.xfront.xsense.xrs."
 RZ = "onoise_n.xcore.xfront.xsense.xrz."
 BYPASS = "onoise_n.xcore.xfront.xsense.xswbyp."
+GM = "onoise_n.xcore.xfront.xgm."
 
 # A failed operating point may end in a transient one, which we reject as well.
 FAILURES = ("error", "aborted", "too many iterations", "timestep too small", "no convergence",
@@ -112,14 +113,16 @@ def write_noise(name, output):
 
 def control_lines(stem, code, vdd, vddl, measure_gm):
     gm_level = "gm_c" if code < 128 else "gm_f"
-    balance = {"pre", "byp", "sense", "bal", "gm_f"}
+    balance = {"pre", "byp", "sense", "bal", gm_level}
     program = {"byp", "sense", "prog", "trim", gm_level}
     lines = ["set num_threads=1", "set sqrnoise", "set filetype=ascii"]
 
     # Regulate
     # Held values go to alter as vectors, because a $& substitution keeps only six digits.
-    lines += write_op(f"{stem}_regulate", [("mreg", "v(xcore.xfront.g)"), ("ref", "v(xcore.xfront.rf)")])
-    lines += ["alter vghold dc = mreg", "alter rghold = 1e-3", "alter vrfhold dc = ref", "alter rrfhold = 1e-3"]
+    lines += write_op(f"{stem}_regulate", [("mreg", "v(xcore.xfront.g)"), ("ref", "v(xcore.xfront.rf)"),
+                                           ("mbias", "v(xcore.xfront.mbg)"), ("kbias", "v(xcore.xfront.kcg)")])
+    lines += ["alter vghold dc = mreg", "alter rghold = 1e-3", "alter vrfhold dc = ref", "alter rrfhold = 1e-3",
+              "alter vmbhold dc = mbias", "alter rmbhold = 1e-3", "alter vkchold dc = kbias", "alter rkchold = 1e-3"]
 
     # Balance
     lines += phase_lines(balance, vdd)
@@ -190,6 +193,15 @@ rrfhold rfhold_open xcore.xfront.rf 1e15 noisy=0
 vcbhold cbhold 0 0
 lcbhold cbhold cbhold_open 1e9
 rcbhold cbhold_open xcore.xfront.cb 1e15 noisy=0
+
+* Mb1's gate and the sink cascode's gate are sampled in reset and held to the end of
+* the line, so their sampled values are common to balance and program and cancel
+vmbhold mbhold 0 0
+lmbhold mbhold mbhold_open 1e9
+rmbhold mbhold_open xcore.xfront.mbg 1e15 noisy=0
+vkchold kchold 0 0
+lkchold kchold kchold_open 1e9
+rkchold kchold_open xcore.xfront.kcg 1e15 noisy=0
 
 * current into ns, the noise input and the step for the pixel's gm
 ins 0 ns dc 0 ac 1
@@ -300,6 +312,7 @@ def main():
         rms[stem] = {"balance": noise.sample_rms(plots["balance"], f_lo, f_hi, BALANCE_SWITCH) * gm["sink"],
                      "program": noise.sample_rms(plots["program"], f_lo, f_hi, SCAN_TFT) * gm["pixel"]}
         if stem == "noisy":
+            bandwidth = {step: noise.effective_bandwidth(plot, f_lo, f_hi) for step, plot in plots.items()}
             lowest_psd = min(float(min(plot.vector("onoise_spectrum"))) for plot in plots.values())
             leaves = {step: noise.leaf_contributions(plot, f_lo, f_hi) for step, plot in plots.items()}
     referred = {"balance": gm["sink"], "program": gm["pixel"]}
@@ -309,6 +322,7 @@ def main():
         raise BenchError("Mreg's rppd degeneration shows no noise in the program sample")
     rz = noise.root_sum_square([share_of(leaves[step], RZ, referred[step]) for step in leaves])
     bypass = noise.root_sum_square([share_of(leaves[step], BYPASS, referred[step]) for step in leaves])
+    gm_output = noise.root_sum_square([share_of(leaves[step], GM, referred[step]) for step in leaves])
 
     # Sampled kT/C
     temp_kelvin = temp + 273.15
@@ -341,6 +355,9 @@ def main():
         "panel_na": panel * 1e9,
         "rz_na": rz * 1e9,
         "bypass_na": bypass * 1e9,
+        "gm_na": gm_output * 1e9,
+        "bandwidth_balance_khz": bandwidth["balance"] * 1e-3,
+        "bandwidth_program_khz": bandwidth["program"] * 1e-3,
         "ipixel_na": ipixel * 1e9,
         "gm_pixel_us": gm["pixel"] * 1e6,
         "gm_sink_us": gm["sink"] * 1e6,

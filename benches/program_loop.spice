@@ -17,6 +17,13 @@ xcore vdda 0 ibias vcol vpre nc nc a x dl rego rego_ota
 + h_bits9 h_bits9_b
 + balcor_core
 
+* Mb1's gate and the sink cascode's gate are sampled in reset: the first operating
+* point sets them through the closed hold switches, then sources hold them
+vmbhold mbhold 0 1
+rmbhold mbhold xcore.xfront.mbg 1e15
+vkchold kchold 0 1
+rkchold kchold xcore.xfront.kcg 1e15
+
 * Mreg's gate: Reg sets it in the first operating point, then a source holds it
 rlink rego_ota rego 1
 vhold ghold 0 2
@@ -45,6 +52,12 @@ let g0 = v(rego)
 alter rlink = 1e15
 alter rhold = 1
 alter vhold dc = $&g0
+let mb0 = v(xcore.xfront.mbg)
+let kc0 = v(xcore.xfront.kcg)
+alter rmbhold = 1
+alter vmbhold dc = $&mb0
+alter rkchold = 1
+alter vkchold dc = $&kc0
 
 * balance with the gate held, then hold Cb where the balance left it
 alter vh_byp dc = $&vdd1
@@ -57,8 +70,14 @@ alter vh_cbpre dc = 0
 alter vh_cbpre_b dc = $&vdd1
 alter vh_bal dc = $&vdd1
 alter vh_bal_b dc = 0
-alter vh_gm_m dc = $&vdd1
-alter vh_gm_m_b dc = 0
+* balance at the level that the program step ends at
+if v(codev) < 128
+  alter vh_gm_c dc = $&vdd1
+  alter vh_gm_c_b dc = 0
+else
+  alter vh_gm_f dc = $&vdd1
+  alter vh_gm_f_b dc = 0
+end
 op
 let vdd1 = v(vdda)
 let vddl1 = v(vddl_n)
@@ -67,8 +86,10 @@ alter rcbhold = 1
 alter vcbhold dc = $&cb0
 alter vh_bal dc = 0
 alter vh_bal_b dc = $&vdd1
-alter vh_gm_m dc = 0
-alter vh_gm_m_b dc = $&vdd1
+alter vh_gm_c dc = 0
+alter vh_gm_c_b dc = $&vdd1
+alter vh_gm_f dc = 0
+alter vh_gm_f_b dc = $&vdd1
 
 * then the program step
 alter vh_pre dc = 0

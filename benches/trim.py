@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from balcor.measure import MeasurementError  # noqa: E402
 from balcor.trim_bench import (  # noqa: E402
-    CLOCK, LEAD, LONG_PROGRAM, SHORT_PROGRAM, TRIM_BITS, Core, Session, calibrated_search, data_line_slopes,
-    line_start, pixel_currents_na, programmed_time, session_deck, slope_window, trim_commands)
+    CLOCK, LEAD, LONG_PROGRAM, R_NS_NOMINAL, SHORT_PROGRAM, TRIM_BITS, Core, Session, calibrated_search,
+    data_line_slopes, line_start, park_steps_mv, pixel_currents_na, programmed_time, session_deck, slope_window, trim_commands)
 
 SEARCH_TEMP = 27
 
@@ -51,7 +51,7 @@ def search(folder, header, netlist, vdd):
     names = [core.name for core in CORES]
     lines = TRIM_BITS + 2
     dac_codes = [{name: 1 if index == 1 else 0 for name in names} for index in range(lines)]
-    saves = [f"v(dl_{name})" for name in names]
+    saves = [f"v(dl_{name})" for name in names] + [f"v(ns_{name})" for name in names]
     deck = folder / "search.sp"
     deck.write_text(session_deck("Trim search at 27 C, zero-data lines", header, netlist, ROOT, SEARCH_TEMP,
                                  CORES, SHORT_PROGRAM, dac_codes, saves, vdd))
@@ -59,6 +59,7 @@ def search(folder, header, netlist, vdd):
     with Session(deck, folder / "search.log", SEARCH_TEMP) as simulation:
         pins = {core.name: core.trim_code for core in CORES}
         line = 0
+        park = {}
 
         def run_line(codes):
             nonlocal line
@@ -71,10 +72,13 @@ def search(folder, header, netlist, vdd):
             simulation.write(data, saves)
             window = slope_window(max(dac_codes[line].values()))
             slopes = data_line_slopes(folder / data, names, line_start(line, SHORT_PROGRAM), window)
+            if line == 0:
+                park.update(park_steps_mv(folder / data, names, line_start(line, SHORT_PROGRAM)))
             line += 1
             return slopes
 
-        return calibrated_search(names, run_line, rising=TRIM_RAISES_CURRENT)
+        results, step, lines = calibrated_search(names, run_line, rising=TRIM_RAISES_CURRENT)
+        return results, step, lines, park
 
 
 def program(folder, header, netlist, temp, vdd, codes):
@@ -122,7 +126,7 @@ def report(folder, results, step, lines, ten, one, cpu):
 def main():
     try:
         folder, header, netlist, temp, vdd = settings()
-        results, step, lines = search(folder, header, netlist, vdd)
+        results, step, lines, park = search(folder, header, netlist, vdd)
         codes = {name: result.code for name, result in results.items()}
         ten, one = program(folder, header, netlist, temp, vdd, codes)
     except (MeasurementError, OSError) as error:
@@ -138,6 +142,8 @@ def main():
         print(f"residual_na = {result.residual_after_na:.6g}")
         print(f"err_10n_na = {ten[core.name] - 10:.6g}")
         print(f"err_1n_na = {one[core.name] - 1:.6g}")
+        print(f"park_step_mv = {park[core.name]:.4g}")
+        print(f"park_less_balanced_ua = {1e3 * park[core.name] / R_NS_NOMINAL:.4g}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

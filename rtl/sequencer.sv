@@ -142,6 +142,9 @@ module sequencer (
     assign slew_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + 20);
     assign boost_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + BOOST_CYCLES);
     assign drive_code = boost_window && !code_high ? {code[6:0], 3'b000} : code;
+    // Balance ends at the level that the program step ends at, because Gm's
+    // offset moves with its level and a change between the two reaches the pixel.
+    // Codes below 128 program at the coarse level alone, so they balance there.
     assign coarse_balance = next >= 9'd46 && next <= 9'd69;
     assign fine_balance = next >= 9'd70 && next <= 9'd89;
 
@@ -158,9 +161,12 @@ module sequencer (
             coarse_balance || fine_balance,                             // bal
             drive_window,                                               // prog
             drive_window,                                               // trim
-            drive_window && (!code_high || slew_window),                // gm_c
-            coarse_balance || (drive_window && code_high && !slew_window && !fine_window), // gm_m
-            fine_balance || (drive_window && code_high && fine_window)  // gm_f
+            (!code_high && (coarse_balance || fine_balance))
+                || (drive_window && (!code_high || slew_window)),       // gm_c
+            (code_high && coarse_balance)
+                || (drive_window && code_high && !slew_window && !fine_window), // gm_m
+            (code_high && fine_balance)
+                || (drive_window && code_high && fine_window)           // gm_f
         };
         phase = next_active ? decoded : IDLE;
     end

@@ -211,3 +211,21 @@ def test_ngspice_run_gives_the_rc_answer(tmp_path):
     f_lo, f_hi = noise.sweep_band(plot, 1, 10e9)
     assert noise.sample_rms(plot, f_lo, f_hi) == pytest.approx(rc_rms(f_lo, f_hi), rel=0.005)
     assert noise.lowest_density(plot)[0] >= 0
+
+
+def one_pole(corner_hz, floor=4e-16):
+    freq = np.logspace(0, 9, 2000)
+    density = floor / (1 + (freq / corner_hz) ** 2)
+    return noise.RawPlot("test", ["frequency", "onoise_spectrum"], np.column_stack([freq, density]))
+
+
+@pytest.mark.parametrize("corner_hz", [1e5, 2e5])
+def test_effective_bandwidth_of_one_pole(corner_hz):
+    assert noise.effective_bandwidth(one_pole(corner_hz), 1, 1e9) == pytest.approx(math.pi / 2 * corner_hz, rel=0.01)
+
+
+def test_effective_bandwidth_needs_a_density():
+    with pytest.raises(MeasurementError):
+        noise.effective_bandwidth(one_pole(1e5, floor=0), 1, 1e9)
+    with pytest.raises(MeasurementError):
+        noise.effective_bandwidth(one_pole(1e5), 1e-3, 1e9)

@@ -99,9 +99,9 @@ def line_edges(code, long, first=False):
         "p_scan_b": ([10, 92 + program], [0, 92]),
         "p_prog": ([92], [release]),
         "p_reg": ([101 + program], [43]),
-        "p_gm_c": ([92], [112] if high else [release]),
-        "p_gm_m": ([46] + ([112] if high else []), [70] + ([72 + program] if high else [])),
-        "p_gm_f": ([70] + ([72 + program] if high else []), [90] + ([release] if high else [])),
+        "p_gm_c": ([92], [112]) if high else ([46, 92], [90, release]),
+        "p_gm_m": ([46, 112], [70, 72 + program]) if high else ([], []),
+        "p_gm_f": ([70, 72 + program], [90, release]) if high else ([], []),
     }
     boost = code if high else code * BOOST_FACTOR
     boost_end = 92 + BOOST_CYCLES

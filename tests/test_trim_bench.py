@@ -23,9 +23,9 @@ def test_short_line_schedule():
     assert schedule["pre"] == [(91, 171)]
     assert schedule["bal"] == [(46, 90)]
     assert schedule["prog"] == [(92, 168)]
-    assert schedule["gm_c"] == [(92, 168)]
-    assert schedule["gm_m"] == [(46, 70)]
-    assert schedule["gm_f"] == [(70, 90)]
+    assert schedule["gm_c"] == [(46, 90), (92, 168)]
+    assert schedule["gm_m"] == []
+    assert schedule["gm_f"] == []
 
 
 def test_high_codes_step_gm_down_late():
@@ -357,3 +357,16 @@ def test_slope_window_opens_after_the_boost():
     with pytest.raises(MeasurementError):
         bench.slope_window(1024)
 
+
+
+def test_park_step_reads_parked_less_balanced():
+    steps = bench.park_steps_mv(CASES / "trim_bench_ns.txt", NAMES, 10e-6)
+    assert steps["mu30"] == pytest.approx(50.0, abs=1e-6)
+    assert steps["mu3"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_park_step_needs_the_whole_line():
+    with pytest.raises(MeasurementError):
+        bench.park_steps_mv(CASES / "trim_bench_ns.txt", NAMES, 12e-6)
+    with pytest.raises(MeasurementError):
+        bench.park_steps_mv(CASES / "trim_bench_pixel.txt", NAMES, 10e-6)

@@ -65,7 +65,9 @@ module sequencer_tb;
             if (cycle >= 45) want.sense = 1;
             if (cycle >= 46 && cycle <= 89) begin
                 want.bal = 1;
-                if (cycle < 70) want.gm_m = 1; else want.gm_f = 1;
+                if (model_code < 128) want.gm_c = 1;
+                else if (cycle < 70) want.gm_m = 1;
+                else want.gm_f = 1;
             end
             if (cycle >= 91) want.pre = 0;
             if (cycle >= 92 && cycle < 92 + span) want.scan = 1;
