@@ -59,7 +59,9 @@ C20 dl_far vss 0.6p ; same line as the power line
 * bank and the addressed pixel ignored, and invert the smooth turn-on exactly.
 .param rsection=300
 .param ibank={icol/10}
-.param wbank={60u*ibank/1u}
+* A black column (icol 0) keeps 1 uA banks biased for 1 pA, so the square law stays finite
+.param ibank_set={max(ibank, 1e-12)}
+.param wbank={60u*max(ibank, 1u)/1u}
 .param beta_bank={mu*1e-4*cox_card*wbank/3u}
 .param vnode1={vcol-rsection*ibank*10}
 .param vnode2={vcol-rsection*ibank*19}
@@ -71,16 +73,16 @@ C20 dl_far vss 0.6p ; same line as the power line
 .param vnode8={vcol-rsection*ibank*52}
 .param vnode9={vcol-rsection*ibank*54}
 .param vnode10={vcol-rsection*ibank*55}
-.param veff1={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode1)))}
-.param veff2={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode2)))}
-.param veff3={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode3)))}
-.param veff4={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode4)))}
-.param veff5={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode5)))}
-.param veff6={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode6)))}
-.param veff7={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode7)))}
-.param veff8={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode8)))}
-.param veff9={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode9)))}
-.param veff10={sqrt(2*ibank/(beta_bank*(1+lambda_card*vnode10)))}
+.param veff1={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode1)))}
+.param veff2={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode2)))}
+.param veff3={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode3)))}
+.param veff4={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode4)))}
+.param veff5={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode5)))}
+.param veff6={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode6)))}
+.param veff7={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode7)))}
+.param veff8={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode8)))}
+.param veff9={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode9)))}
+.param veff10={sqrt(2*ibank_set/(beta_bank*(1+lambda_card*vnode10)))}
 
 * Bank gate bias
 Vbank1 bank_gate1 vss {vt_card+veff1+vs_card*ln(1-exp(-veff1/vs_card))}

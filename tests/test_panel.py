@@ -107,6 +107,15 @@ def assert_close(value, expected, tolerance, label):
     )
 
 
+@pytest.mark.parametrize("mu", [3, 30])
+def test_black_column_draws_nothing(mu, osdi, tmp_path):
+    log = run_deck("panel_dc.cir", tmp_path, ICOL=0, MU=mu, VDL=0.4, OSDI=osdi)
+    values = scalars(log, ["supply", "pixel", "banks", "far"])
+    assert all(math.isfinite(value) for value in values.values())
+    assert abs(values["banks"]) < 1e-9
+    assert abs(values["far"] - VCOL) < 1e-4
+
+
 @pytest.mark.parametrize("icol", [10e-6, 183e-6])
 @pytest.mark.parametrize("mu", [3, 30])
 def test_banks_carry_icol(icol, mu, osdi, tmp_path):
