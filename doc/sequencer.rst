@@ -28,7 +28,8 @@ Reset         0 to 9             scan, pre, cbpre, reg, ref, park
 Regulate      11 to 42           reg, ref, park, pre; cbpre until 18
 Hold          43 to 45           reg and ref open, then byp closes and park
                                  opens, then sense closes
-Balance       46 to 89           bal; gm_m until 69, then gm_f
+Balance       46 to 89           bal; codes below 128 at gm_c, others at
+                                 gm_m until 69, then gm_f
 Program       92 to 91 + P       scan, prog, trim, DAC bits (codes below 128
                                  at eight times their value for the first 40
                                  cycles); gm_c for the first 20 cycles, then
