@@ -10,7 +10,7 @@ C {ipin.sym} 20 60 0 0 {name=p2 lab=sense}
 C {ipin.sym} 20 90 0 0 {name=p3 lab=sense_b}
 C {ipin.sym} 20 120 0 0 {name=p4 lab=park}
 C {ipin.sym} 20 340 0 0 {name=p5 lab=vcol}
-C {ipin.sym} 20 520 0 0 {name=p6 lab=vpark}
+C {ipin.sym} 20 520 0 0 {name=p6 lab=sg}
 C {ipin.sym} 20 780 0 0 {name=p7 lab=ncs}
 C {ipin.sym} 20 180 0 0 {name=p8 lab=ib_a1}
 C {opin.sym} 1240 350 0 0 {name=p9 lab=a1o}
@@ -22,7 +22,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 700 560 0 1 {name=MNA1 l=4u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 560 0 0 {name=MNA2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 640 0 0 {name=MNA3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 120 0 0 {name=MPA2 l=2u w=12.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/rppd.sym} 900 420 3 0 {name=RC w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 900 420 3 0 {name=RC w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1000 420 3 0 {name=CC model=cap_cmim w=33u l=33u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 280 1 0 {name=SWAPN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 3 0 {name=SWAPP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
@@ -40,12 +40,13 @@ C {lab_pin.sym} 300 420 0 1 {name=l2 lab=sense_b}
 C {lab_pin.sym} 300 360 0 1 {name=l3 lab=vdda}
 T {SWAKN 2u/0.45u
 park: + input to
-the replica} 230 460 0 1 0.2 0.2 {}
+Msens's gate} 230 460 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 480 0 1 {name=l4 lab=park}
 C {lab_pin.sym} 300 540 0 1 {name=l5 lab=vss}
 T {SWAFN 2u/0.45u
 park: A1 follows
-the replica} 230 560 0 1 0.2 0.2 {}
+the gate, rejoins
+without a step} 230 560 0 1 0.2 0.2 {}
 C {lab_pin.sym} 300 580 0 1 {name=l6 lab=park}
 C {lab_pin.sym} 300 640 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 200 620 0 0 {name=l8 lab=a1o}
@@ -80,8 +81,10 @@ ff_hot} 1130 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 120 0 0 {name=l15 lab=ib_a1}
 T {MNA3 8u/1u
 second stage, 16 uA} 1130 650 0 0 0.2 0.2 {}
-T {RC 0.5u/10u
-5 kOhm nulls the RHP zero} 850 380 0 0 0.2 0.2 {}
+T {RC 0.5u/24u
+12.5 kOhm, above 1/gm
+of MNA3, so the zero
+sits in the LHP} 905 330 0 0 0.2 0.2 {}
 T {CC 33u x 33u
 1.6 pF sets unity gain
 near 3e7 rad/s, 0.4 of

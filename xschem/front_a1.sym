@@ -29,9 +29,9 @@ T {park} 5 214 0 0 0.2 0.2 {}
 B 5 177.5 37.5 182.5 42.5 {name=a1o dir=out}
 L 4 160 40 180 40 {}
 T {a1o} 155 34 0 1 0.2 0.2 {}
-B 5 177.5 77.5 182.5 82.5 {name=vpark dir=in}
+B 5 177.5 77.5 182.5 82.5 {name=sg dir=in}
 L 4 160 80 180 80 {}
-T {vpark} 155 74 0 1 0.2 0.2 {}
+T {sg} 155 74 0 1 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=vdda dir=inout}
 L 4 80 -20 80 0 {}
 T {vdda} 74 5 1 0 0.2 0.2 {}

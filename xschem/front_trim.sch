@@ -19,7 +19,7 @@ C {ipin.sym} 1200 360 0 0 {name=p11 lab=trim3}
 C {ipin.sym} 1440 360 0 0 {name=p12 lab=trim4}
 C {ipin.sym} 1680 360 0 0 {name=p13 lab=trim5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 100 0 0 {name=MPS2 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=RR w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=RR w=0.5u l=435u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 100 580 0 0 {name=RT w=1u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 2240 230 0 0 {name=CST1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 1 0 {name=SWREF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -42,11 +42,13 @@ C {xschem/front_trim_bit.sym} 1700 320 0 0 {name=xbit5}
 T {MPS2 3.6u/2u
 4.5 uA through RR
 sets the programming
-reference near 0.9 V} 130 75 0 0 0.2 0.2 {}
-T {RR 0.5u/385u
-matched to RNS so
-the balanced sense
-current tracks it} 115 335 0 0 0.2 0.2 {}
+reference near 1.0 V} 130 75 0 0 0.2 0.2 {}
+T {RR 0.5u/435u
+226 kOhm, rppd like
+RNS so the reference
+tracks it, puts rf
+near 1.0 V, clear of
+Mb1's 0.6 V source} 115 335 0 0 0.2 0.2 {}
 T {RT 1u/4.5u
 1.2 kOhm tap, 5.4 mV
 sets 50 pA trim
