@@ -1,6 +1,11 @@
 * Static phases, supplies and references for block-level benches of balcor_core
 * A deck sets .param on_NAME (1 closes the phase) and code, trim_code, vdd before including this.
 
+* Held nodes sit on capacitors and switches that are off, which leaves the operating
+* point without a DC path at ss; 1 TOhm to ground on every node gives one. Only the
+* static benches take it, because it would drain the holds in a transient run.
+.option rshunt=1e12
+
 * supplies and references, each with a source impedance
 vdda vdda 0 {vdd}
 vcol_src vcol_s 0 1.8

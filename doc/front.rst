@@ -21,8 +21,8 @@ Top sheet
    :alt: front top sheet
 
 The port list on the left is in the order of the subcircuit. The upper row is the
-column path. A1 drives Msens's gate through ``a1o``, and the park replica in the
-sense sheet hands ``vpark`` back to A1. The lower row is the loop that balances
+column path. A1 drives Msens's gate ``sg`` through ``a1o`` and a series switch in
+the sense sheet, and while Msens is parked as a diode A1 follows ``sg``. The lower row is the loop that balances
 and programs. The trim sheet makes ``rf`` on Cst1, Gm compares ``gmin`` with it,
 and its output ``gmo`` is steered by the switches drawn on the top sheet. The
 balance pair (SWBALN and SWBALP on bal and bal_b) puts Gm onto Cb, the program
@@ -30,7 +30,8 @@ pair (SWPGN and SWPGP on prog and prog_b) puts it onto the data line, and SWPRE
 precharges the data line to vpre. Each switch has its half-size dummy beside it.
 
 The nets between sheets are drawn on the top sheet, so each keeps the path
-``xfront.NAME``. The benches probe three of them, ``cb``, ``g`` and ``rf``.
+``xfront.NAME``. The benches probe ``cb``, ``g`` and ``rf``, and hold ``mbg`` and
+``kcg`` in their AC and noise runs, where no reset samples them.
 
 .. list-table::
    :header-rows: 1
@@ -48,14 +49,18 @@ The nets between sheets are drawn on the top sheet, so each keeps the path
      - Gm and the balance and program switches
    * - ``a1o``
      - A1's output and Msens's gate
-   * - ``vpark``
-     - the park replica and A1
+   * - ``sg``
+     - Msens's gate and A1's park input
+   * - ``mbg``
+     - Mb1's held gate, brought out of the sense sheet for the benches
+   * - ``kcg``
+     - the sink cascode's held gate, brought out for the benches
 
 A device inside a sub-sheet is named through its instance, for example
 ``xfront.xsense.xrs`` for Mreg's degeneration or ``xfront.xgm.xmg1`` for Gm's
-input device. The ports park_b, gm_c, gm_m, gm_f and gm_f_b reach no device. The
-level switches are PMOS and use only gm_c_b and gm_m_b, the fine level is the one
-with both of them open, and the park switches are NMOS only.
+input device. The ports gm_c, gm_m, gm_f and gm_f_b reach no device. The level
+switches are PMOS and use only gm_c_b and gm_m_b, and the fine level is the one
+with both of them open.
 
 .. list-table::
    :header-rows: 1
@@ -69,13 +74,13 @@ with both of them open, and the park switches are NMOS only.
      - A1 with its input switches and bias mirror
    * - ``front_sense``
      - ``xsense``
-     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens, Mb1 and its bias, R_ns, park replica, wire loads of NC, NS and the gate
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns, wire loads of NC, NS and the gate
    * - ``front_gm``
      - ``xgm``
      - Gm, the two switches that set its three levels, and its bias
    * - ``front_sink``
      - ``xsink``
-     - Cb, the balancing sink, its cascode and bias, the mid-range replica, Cb's recentring switch
+     - Cb, the balancing sink, its cascode with its held bias, the switched mid-range replica, Cb's recentring switch
    * - ``front_trim``
      - ``xtrim``
      - the reference current and resistors, Cst1, the reference switch, the trim plates, six ``front_trim_bit`` cells
@@ -90,13 +95,15 @@ A1 is a two-stage Miller OTA. The PMOS pair MA1 and MA2 runs on a 10 uA tail
 copied from ib_a1, and MA1 and MA2 are to be laid out in common centroid because
 A1's offset sets the handover step of NC. MNA3 is the 16 uA second stage. CC
 (1.6 pF) puts the unity-gain frequency near 3e7 rad/s, which is 0.4 of the NC
-pole, and RC (5 kOhm) cancels the right-half-plane zero.
+pole, and RC (12.5 kOhm, above 1/gm of MNA3) moves the zero into the left half
+plane.
 
 The switches on the left choose the inputs. While sensing, the non-inverting input
 sits on vcol and the inverting input on ncs, so A1 holds NC at Vcol through Msens.
-While parked, the non-inverting input takes vpark from the replica and SWAFN
-closes A1 around itself, so A1 follows the replica and Msens's gate sits where
-the balanced current needs it.
+While parked, the non-inverting input takes ``sg`` and SWAFN closes A1 around
+itself, so A1's output follows Msens's gate, which the sense sheet holds as a
+diode. When sensing starts, the series switch rejoins A1 to the gate with no
+step.
 
 Sense and hold
 --------------
@@ -106,22 +113,34 @@ Sense and hold
 
 The column path runs down the middle: RS and Mreg from vdda into NC, then Msens
 into NS, then Mb1 and RB to vss. Mreg carries the whole column current (226 uA at
-about 0.3 V of overdrive), and RS (2 kOhm) sets its gm near 0.4 mS and its noise
+about 0.3 V of overdrive), and RS (3 kOhm) sets its gm near 0.3 mS and its noise
 near 4kT/RS. Msens carries 44.5 uA, and its gm of about 0.5 mS puts the NC pole
-near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB keeps Mb1's noise below
-half of Mreg's. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V over
-the corners.
+near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB (15 kOhm) degenerates it
+as far as NS allows. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V
+over the corners.
+
+Mb1's gate ``mbg`` is sampled from MB0 through SWHB during cbpre, at the start
+of every line, and held on CHB (6 pF) to the end of the line. Its sampled value
+and the noise of its bias chain are then the same in balance and program, so
+balance takes them out. CHB is large because Mb1's Cgd couples the swing of NS
+into the held gate during the program step, which showed as a static error at
+low mobility.
+
+Msens's gate ``sg`` is reached from A1 through SWSER, which closes with sense.
+While regulating, SWDIO ties the gate to NS and Msens is parked as a diode, so it
+carries the current that Mb1 and R_ns leave it, whatever the offsets of Reg and
+A1. A replica voltage here would have put gm_sens times those offsets, several
+uA, into the balance. The trim bench prints the parked current less the
+balanced one for every sample.
 
 Mreg's gate ``g`` is drawn to the right. SWREG samples Reg's output ``rego`` while
 regulating, and the gate is then held on Cst2 (20 pF, about 40 times Mreg's gate
 capacitance) through Rz. Rz (20 kOhm) places the zero that gives the regulating
 loop 60 degrees at Icol 10 and 183 uA. In the hold, SWBYP bypasses Rz with about
-200 Ohm. DREG and DBYP are the dummies of
-the two switches.
+200 Ohm. Each of the two switches is a PMOS with an NMOS beside it (SWREGN,
+SWBYPN), so the gate is passed at any level, and DREG, DREGN, DBYP and DBYPN are
+their dummies.
 
-On the left, MPK is a tenth of Msens, fed from vcol and loaded by the park
-current that MNP0 and MNP1 mirror from MPS3. Its gate, ``vpark``, is where
-Msens's gate must sit for the balanced current, and A1 follows it while parked.
 The wire loads CPC, CPN and CPG are estimates of the routing on NC, NS and the
 gate.
 
@@ -153,9 +172,12 @@ Sink
 Cb (4 pF) holds the gate of MSK, a long device in strong inversion with RDK
 (100 kOhm) in its source, so the sink's gm stays near 5 uS from 0.5 to 4.5 uA and
 kT/C on Cb times that gm stays near 0.1 nA. MKC, biased near 2.1 V by the two
-weak diodes MKD1 and MKD2, isolates the sink from NC. At the start of every line
-SWCBP recentres Cb onto ``vcbm``, the gate voltage of the replica MSKR and RDKR
-at 2.5 uA, which is the middle of the sink's range. The balance switch that
+weak diodes MKD1 and MKD2, isolates the sink from NC. Its gate ``kcg`` is sampled
+through SWHK in cbpre and held on CHK (0.5 pF), so the diodes' noise does not
+reach NC in balance and program. At the start of every line SWCBP recentres Cb
+onto the gate voltage of the replica MSKR and RDKR at 25 uA, ten times the sink
+at the middle of its range. MPS4 feeds the replica only while cbpre is on,
+through SWRP, so the stiff replica costs power for about 1 us of each line. The balance switch that
 drives Cb from Gm is on the top sheet.
 
 Trim and reference
@@ -164,8 +186,9 @@ Trim and reference
 .. image:: front_trim.png
    :alt: trim and reference sheet
 
-MPS2 drives 4.5 uA of ib_s into RR, which is matched to R_ns, and into the tap RT
-(1.2 kOhm). The top of RR is the programming reference near 0.9 V, and SWREF
+MPS2 drives 4.5 uA of ib_s into RR (226 kOhm, the same rppd as R_ns) and into
+the tap RT (1.2 kOhm). The top of RR is the programming reference near 1.0 V,
+clear of Mb1's source, and SWREF
 samples it onto ``rf`` and Cst1 (2 pF) while regulating. The bottom of RR, ``vtr``,
 stands 5.4 mV above vss.
 

@@ -1,0 +1,208 @@
+Balcor column driver
+====================
+
+Balcor drives one column of an AMOLED panel with 2T1C pixels. In one address
+time it programs the addressed pixel's drive TFT to a data current from 10 nA to
+1 uA, set by a 10-bit code with a 1 nA LSB, while up to 183 uA of the other
+pixels' current flows in the same column power line. The column line is both the
+supply and the sense line, so the panel needs no extra sense line or pixel
+transistor. The analog core runs on sg13_hv at 3.0 to 3.6 V and the sequencer on
+sg13_lv at 1.08 to 1.32 V, on IHP SG13G2, from -20 to 70 C. A 6-bit production
+trim takes out the zero-data offset of each column.
+
+The circuit is the current-feedback compensation loop of T. Charisoulis, "Wide
+Bandwidth - High Accuracy Control Loops in the presence of Slow Varying Signals
+and Applications in Active Matrix Organic Light Emitting Displays and Sensor
+Arrays" (dissertation, Lehigh University, 2014), chapter 5, with a second
+sampled loop that cancels what the first one leaves behind.
+
+Block diagram
+-------------
+
+::
+
+                   vdda
+     Cst2 + Rz ─┬─ Mreg (rppd) ─────────────┬───── DAC (10 b, 1 nA LSB)
+     Reg(NC, vcol) ┘                         │
+                                     NC ══ column line ══ other pixels ══ pixel
+     A1(NC, vcol) ── Msens ──────────┘    │                           ▲ gate
+                  (parked as a diode)  balancing sink ◄── Cb           │
+                       ns ── Mb1 (gate held), R_ns  ▲                  │
+                       └──► Gm (ns against Cst1 + trim) ─┴─ or ─► data line
+     clk, line, data ──► sequencer (sg13_lv) ──► level shifters ──► switches
+
+Operation
+---------
+
+Each line runs four steps, all timed by the sequencer from a 20 MHz clock.
+
+1. **Reset.** The addressed row's scan is on and the data line sits at vpre, so
+   the previous frame's current in the addressed pixel is switched off. Cb is
+   recentred on the sink's mid-range, and the bias of Mb1 and of the sink's
+   cascode is sampled onto hold capacitors, where it stays to the end of the
+   line.
+2. **Regulate.** Reg, a folded-cascode OTA, sets Mreg to carry the whole column
+   current with NC at vcol, while Msens is parked as a diode. Mreg's gate is
+   then held on Cst2 (20 pF).
+3. **Balance.** A1 takes over NC through Msens. The residual that the hold left
+   in Mreg (charge injection and kT/C on Cst2) now flows through Msens into ns,
+   and Gm, comparing ns with the reference on Cst1, drives Cb until the
+   balancing sink has taken the residual out.
+4. **Program.** The scan opens the addressed pixel, the DAC sources the data
+   current into NC, and Gm drives the pixel's gate until the pixel's current
+   takes the DAC's current back out of ns. Gm opens at its coarse level, and
+   codes from 128 up end at the fine level, the level the balance ended at.
+
+Ports
+-----
+
+The macro is the subcircuit ``balcor`` in ``spice/balcor.spice``; the sequencer
+(``rtl/sequencer.sv``) makes its phase inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Domain
+     - Function
+   * - ``vdda``, ``vss``
+     - supply
+     - analog supply 3.0 to 3.6 V, ground
+   * - ``vddl``
+     - supply
+     - logic supply 1.08 to 1.32 V for the phase buffers
+   * - ``ibias``
+     - vdda
+     - 10 uA bias current into the macro
+   * - ``vcol``
+     - vdda
+     - column voltage reference, 1.8 V
+   * - ``vpre``
+     - vdda
+     - data-line precharge reference, 0.4 V
+   * - ``nc``
+     - vdda
+     - column power line, to the panel
+   * - ``dl``
+     - vdda
+     - data line, to the addressed pixel's gate through its scan TFT
+   * - ``scan``
+     - vddl
+     - scan window for the panel's gate driver
+   * - ``trim0`` to ``trim5``
+     - vdda
+     - trim code, static during a line
+   * - ``p_*``, ``p_*_b``
+     - vddl
+     - phases and DAC bits from the sequencer, true and complement
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - vdda (V)
+     - 3.0
+     - 3.3
+     - 3.6
+   * - vddl (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -20
+     - 27
+     - 70
+   * - Data current (nA)
+     - 1
+     -
+     - 1023
+   * - Other pixels' column current Icol (uA)
+     - 0
+     -
+     - 183
+   * - Column line
+     -
+     - 3 kOhm, 6 pF
+     -
+   * - Pixel mobility (cm2/Vs)
+     - 3
+     -
+     - 30
+
+Line timing
+-----------
+
+Times are clock cycles of 50 ns from the edge that starts the line. P is 70 for
+a 4 us address time and 310 for 16 us. The full table with every phase is in
+``doc/sequencer.rst``.
+
+=========  =================  ==============================================
+Step       Cycles             What happens
+=========  =================  ==============================================
+Reset      0 to 10            scan on, data line at vpre, Cb recentred and
+                              the biases sampled until cycle 18
+Regulate   11 to 42           Reg sets Mreg, Msens parked as a diode
+Balance    46 to 89           Gm drives Cb through the balance switch
+Program    92 to 91 + P       scan on, DAC on, Gm drives the data line
+Release    92 + P to 101 + P  scan off, then Gm and the DAC disconnect
+=========  =================  ==============================================
+
+The shortest line period is 172 cycles (8.6 us) for a 4 us address time and 412
+cycles (20.6 us) for 16 us. The first line after ``rst_n`` regulates 60 cycles
+longer, because Cst2 starts from vdda at power-up.
+
+Trim procedure
+--------------
+
+The trim moves the programming reference on Cst1 by a charge step at the start
+of the program step, so the programmed current moves by the step over R_ns, in
+50 pA steps over about +/-1.6 nA, whatever Icol is. The tester trims each column
+at 27 C:
+
+1. Program one line at code 0 and read the slope of the data line during the
+   program step. With the pixel below threshold, the slope is the residual
+   current into the data line's capacitance, with its sign.
+2. Program one line at code 1 with the same trim code, and take the slope
+   that 1 nA adds.
+3. Search the 6-bit code from 32 by successive approximation on the sign of
+   the residual, reading one code-0 line per bit.
+4. Report the residual before trim (at code 32) and after, from the slopes.
+
+``balcor/trim.py`` holds the search and ``benches/trim.py`` runs it on the
+transistors.
+
+Results
+-------
+
+The table is written by ``scripts/datasheet_results.py`` from the sign-off run
+that CI makes, and gives each row's worst figure at each corner. The Source
+column says whether a figure comes from the schematic, the extracted core or the
+model. The noise figure is an estimate: ngspice has no periodic noise analysis,
+so it is the output noise from ``.noise`` over each sampled loop's noise
+bandwidth, plus the sampled kT/C on Cst2, Cb and the pixel capacitor, referred
+to the pixel current. The panel's share is given beside it.
+
+.. results begin
+
+.. results end
+
+Plots
+-----
+
+.. image:: datasheet_settling.png
+   :alt: data line and pixel current over one 1 uA line
+
+One line at code 1000, Icol 183 uA, 4 us, typical corner, both mobilities.
+
+.. image:: datasheet_trim.png
+   :alt: residual before and after trim over the mismatch samples
+
+Zero-data residual before and after trim over the 12 mismatch samples.
