@@ -66,7 +66,9 @@ rdata8 data8_s data8 100
 vdata9 data9_s 0 pwl(0 {vddl*1} 21500n {vddl*1} 21501n {vddl*0} 42100n {vddl*0} 42101n {vddl*0})
 rdata9 data9_s data9 100
 
-.option rshunt=1e12
+* 0.1 pS on every node lets the operating point converge at ss_cold. 1 pS drained the held
+* capacitors by 2.6 nA of pixel current over a 16 us line, and 0.1 pS leaves a tenth of that.
+.option rshunt=1e13
 .tran 10n 51.2u
 .save i(vpix) v(xbalcor.xcore.xfront.cb)
 

@@ -62,7 +62,9 @@ vdata7 data7 0 0
 vdata8 data8 0 0
 vdata9 data9 0 0
 
-.option rshunt=1e12
+* 0.1 pS on every node lets the operating point converge at ss_cold. 1 pS drained the held
+* capacitors by 2.6 nA of pixel current over a 16 us line, and 0.1 pS leaves a tenth of that.
+.option rshunt=1e13
 .tran 10n {t_end}
 .save i(vdda) i(vddl) i(vcolumn) i(vcol_src) i(vpre_src) v(vdda) v(vddl) v(win_start) v(win_stop)
 

@@ -72,7 +72,9 @@ vdata7 data7 0 {vddl*b7}
 vdata8 data8 0 {vddl*b8}
 vdata9 data9 0 {vddl*b9}
 
-.option rshunt=1e12
+* 0.1 pS on every node lets the operating point converge at ss_cold. 1 pS drained the held
+* capacitors by 2.6 nA of pixel current over a 16 us line, and 0.1 pS leaves a tenth of that.
+.option rshunt=1e13
 .tran 10n {t_end}
 .save i(vpix) v(code) v(tend) v(vddl) v(p_prog) v(nc) v(dl) v(xpanel.gate)
 

@@ -273,3 +273,37 @@ Internal net names lost in the redrawn leaves
   compared device by device with the old one and its bench gives the same
   figures, so the names were left as xschem writes them. A net that a bench
   must probe is drawn with lab_wire, as on front's top sheet.
+
+Park replica followed the offsets of Reg and A1
+  With Msens parked on a replica voltage, the parked current was gm_sens times
+  the offsets of Reg and A1, several uA across the mismatch samples, beyond the
+  sink's +/-2 uA, and 11 of 12 samples of the trim bench could not be read.
+  Msens is now parked as a diode (SWDIO) and A1, cut from its gate by SWSER,
+  follows the gate. The trim bench prints the parked current less the balanced
+  one: -0.14 to +0.14 uA over the 12 samples at tt, and all 12 are read.
+
+Noise of Mb1's bias chain in both samples
+  Mb1's gate came straight from MB0's diode, whose noise reached NS in the
+  balance and the program sample, 12.5 to 17 nA in all. Mb1's gate and the
+  sink cascode's gate are now sampled in cbpre and held to the end of the line,
+  and RB is 15 kOhm. The noise bench gives 4.6 to 6.3 nA at tt, now led by
+  Mreg's degeneration and flicker noise and the panel's banks.
+
+Held Mb1 gate coupled the data line's swing
+  With a 2 pF hold on Mb1's gate, a low-mobility pixel at ff_hot programmed
+  -2.26 % (program bench, code 1000), against about 0 with the gate unheld:
+  Cgd of Mb1 couples the move of NS in the program step into the held gate.
+  Holding it on 3.1 pF gave -1.87 % and on 6.1 pF (CHB, 64 um square) -1.71 %,
+  within the +/-2 % row but not the 1.5 % margin we aimed for. A cascode on Mb1
+  would remove the coupling but has no headroom at NS.
+
+Shunt conductance drained the holds in the transient benches
+  The program, column and power benches put 1 pS from every node to ground
+  (rshunt) so that the operating point would converge. Over a 16 us line this
+  drained Cst2 and Mb1's held gate by about 10 uV, which is 2 nA of pixel
+  current: the program bench gave 12.45 nA at code 10 where the trim bench,
+  which has no shunt, implied about 10.6 nA, and the column bench missed
+  function at tt. Without any shunt the line gives 9.85 nA, but the operating
+  point at ss_cold fails. The transient benches now use 0.1 pS (rshunt=1e13),
+  which converges there in the same CPU and drains a tenth as much; 0.01 pS
+  also converged but took three times the CPU.
