@@ -81,6 +81,8 @@ vdata9 data9 0 {vddl*b9}
 .control
 set num_threads=1
 run
+set wr_vecnames
+wrdata program_wave.txt v(dl) i(vpix)
 
 * read the pixel 5 ns before Gm lets go, where the prog phase falls
 let half = v(vddl)[0]/2
