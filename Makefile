@@ -7,11 +7,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/balcor*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists sim flow check test signoff crossings clean
+.PHONY: all build netlists layout sim flow check test signoff crossings clean
 
 all: build
 
-build: netlists build/tft.osdi build/rtl/sequencer.vvp
+build: netlists layout build/tft.osdi build/rtl/sequencer.vvp
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,15 @@ build/netlist/%.spice: xschem/%.sch
 
 # front's sub-sheets are netlisted into front.spice
 build/netlist/front.spice: $(wildcard xschem/front_*.sch xschem/front_*.sym)
+
+# The layout script needs a Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/front.gds
+
+build/gds/front.gds: layout/front.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/front.py $@
 
 build/tft.osdi: models/tft.va
 	@mkdir -p $(@D)
