@@ -32,6 +32,7 @@ def box(layer, x0, y0, x1, y1):
 
 
 def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -87,7 +88,7 @@ class Row:
         down = {self.body}
         for method, args, _ in self.parts:
             down |= {args[1]} if method == "_mos" else set(args[:2]) if method == "_res" else set()
-        self.y = floor + 1.6 + len(down) * TRACK + 0.4
+        self.y = floor + 1.6 + (len(down) + 2 * len(down & QUIET)) * TRACK + 0.4
         self.cursor, self.height, self.start = self.x, 0.0, self.x
         self.up, self.down, self.wells = [], [], []
         self.tie()
@@ -162,8 +163,10 @@ class Row:
             box("tgo", self.x - 1.0, self.y - 1.0, self.cursor - 1.0, self.y + self.height + 0.8)
         for pins, base, step in ((self.up, self.y + self.height + 1.0, TRACK), (self.down, self.y - 1.6, -TRACK)):
             order = list(dict.fromkeys(net for net, _, _ in pins))
-            for n, net in enumerate(order):
-                ty = base + n * step
+            slot, last = 0, None
+            for net in order:
+                slot += 2 if net in QUIET or last in QUIET else 1 if last else 0
+                last, ty = net, base + slot * step
                 xs = [px for name, px, _ in pins if name == net]
                 for px, py in [(px, py) for name, px, py in pins if name == net]:
                     via(1, px, py)
@@ -171,13 +174,17 @@ class Row:
                     via(2, px, ty)
                 TRACKS.setdefault(net, []).append([ty, min(xs), max(max(xs), min(xs) + 0.6)])
             if pins is self.up:
-                self.top = base + len(order) * step
+                self.top = base + (slot + 1) * step
             else:
-                self.bottom = base - len(order) * TRACK
+                self.bottom = base - (slot + 1) * TRACK
         return self
 
 
 TRACKS = {}   # net: [[y, x0, x1]] over every channel
+
+# Held and high-impedance nets keep an empty track or spine slot on each side, because
+# coupling from a neighbour that moves in the program step lands on them as error.
+QUIET = {"g", "s.net6", "cb", "rf", "nc", "ns", "a1.net1", "a1.net2"}
 
 
 def spine(net, x, reach=None):
@@ -205,7 +212,7 @@ def draw_tracks():
 
 # Capacitors
 
-def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0):
+def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0, island=True):
     """Array of unit cap_cmim. The bottom plates share one Metal5 sheet and the top plates are
     strapped on TopMetal1. Both terminals come out on the side that faces the rows (side -1
     below the array, +1 above) as Metal4 pads for a spine."""
@@ -213,6 +220,9 @@ def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0):
     for i in range(nx):
         for j in range(ny):
             pcell("cmim", {"w": um(w), "l": um(l)}, x + i * (w + gap), y + j * (l + gap))
+            if w < 3.0:
+                # the PCell's own top plate is narrower than TopMetal1's minimum width here
+                box("tm1", x + i * (w + gap) + w / 2 - 1.0, y + j * (l + gap) - 0.2, x + i * (w + gap) + w / 2 + 1.0, y + j * (l + gap) + l + 0.2)
     near, far = (y, y + height) if side < 0 else (y + height, y)
     edge = near + side * 3.6
     tx = x + w / 2
@@ -224,17 +234,20 @@ def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0):
     for j in range(ny):
         cy = y + j * (l + gap) + l / 2
         box("tm1", tx - 1.0, cy - 1.0, x + width - w / 2 + 1.0, cy + 1.0)
+    # bottom plate
+    by = edge - side * 1.5
+    square("v4", bx, by, VIA)
+    square("m4", bx, by, WIRE)
+    if not island:
+        return {bottom_net: (bx, by)}
+
+    # top plate
     island = edge + side * 3.0
     box("tm1", tx - 1.0, min(island - 1.0, far - side * 0.2), tx + 1.0, max(island + 1.0, far - side * 0.2))
     box("m5", tx - 1.0, island - 1.0, tx + 1.0, island + 1.0)
     square("tv1", tx, island, 0.42)
     square("v4", tx, island, VIA)
     square("m4", tx, island, WIRE)
-
-    # bottom plate
-    by = edge - side * 1.5
-    square("v4", bx, by, VIA)
-    square("m4", bx, by, WIRE)
     return {top_net: (tx, island), bottom_net: (bx, by)}
 
 
@@ -357,13 +370,15 @@ for row in (gm_n, main_p, second_p, misc_n, switches_n, resistors):
 terminals = [
     cap("s.net6", "vdda", 2.0, 2.0, 19.165, 19.165, 6, 6, side=1),
     cap("cb", "vss", 140.0, 2.0, 17.2, 17.2, 3, 3, side=1),
-    cap("rf", "vss", 140.0, 68.0, 18.25, 18.25, 2, 2, side=1),
-    cap("a1.net6", "a1o", 140.0, 118.0, 16.5, 16.5, 2, 2, side=1),
+    cap("rf", "vss", 159.0, 68.0, 18.25, 18.25, 2, 2, side=1),
+    cap("a1.net6", "a1o", 150.0, 118.0, 16.5, 16.5, 2, 2, side=1),
 ]
+# Trim plates: the top plates share one TopMetal1 bar and one spine
 x = 30.0
 for bit, (w, l) in enumerate(((1.83, 1.83), (1.83, 3.66), (3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (7.32, 14.64))):
-    terminals.append(cap("rf", f"trim.net{3 + bit}", x, 141.0, w, l, side=1))
+    terminals.append(cap("rf", f"trim.net{3 + bit}", x, 141.0, w, l, side=1, island=not bit))
     x += max(w, 5.0) + 5.0
+box("tm1", 30.0, 140.8, x - 10.0 + 7.32, 143.0)
 width = max(row.cursor for row in rows)
 
 for pair in terminals:
@@ -371,8 +386,9 @@ for pair in terminals:
         spine(net, tx, reach=ty)
 
 
-def free(x, lo, hi):
-    return all(abs(x - x1) > TRACK - 0.01 or hi < lo1 - 1 or hi1 < lo - 1 for _, x1, lo1, hi1 in SPINES)
+def free(net, x, lo, hi):
+    return all(abs(x - x1) > (3 if net in QUIET or other in QUIET else 1) * TRACK - 0.01 or hi < lo1 - 1 or hi1 < lo - 1
+               for other, x1, lo1, hi1 in SPINES)
 
 
 # Nets that span channels get a spine as near their tracks' middle as a free slot allows
@@ -380,7 +396,33 @@ for net in sorted(net for net, tracks in TRACKS.items() if len(tracks) > 1 and n
     ys = [y for y, *_ in TRACKS[net]]
     middle = sum(x0 + x1 for _, x0, x1 in TRACKS[net]) / 2 / len(ys)
     slots = sorted((0.6 + TRACK * k for k in range(int(width / TRACK))), key=lambda x: abs(x - middle))
-    spine(net, next(x for x in slots if free(x, min(ys), max(ys))))
+    spine(net, next(x for x in slots if free(net, x, min(ys), max(ys))))
+
+for one, x0, lo0, hi0 in SPINES:
+    for other, x1, lo1, hi1 in SPINES:
+        if one < other and abs(x0 - x1) < TRACK - 0.01 and lo0 < hi1 and lo1 < hi0:
+            raise SystemExit(f"spines of {one} and {other} collide at x={x0}")
+
+# A vss spine on each side of every quiet spine, tied to the vss tracks it crosses
+for net, x, lo, hi in list(SPINES):
+    if net in QUIET:
+        for gx in (x - TRACK, x + TRACK):
+            box("m4", gx - WIRE / 2, lo - WIRE / 2, gx + WIRE / 2, hi + WIRE / 2)
+            for track in TRACKS["vss"]:
+                if lo <= track[0] <= hi:
+                    track[1], track[2] = min(track[1], gx), max(track[2], gx)
+                    square("v3", gx, track[0], VIA)
+            SPINES.append(("vss", gx, lo, hi))
+
+# A vss line in the empty slot on each side of every quiet track
+grounds = [(x, lo, hi) for net, x, lo, hi in SPINES if net == "vss"]
+for net in sorted(QUIET):
+    for y, x0, x1 in list(TRACKS.get(net, [])):
+        for shield in (y - TRACK, y + TRACK):
+            sx, lo, hi = min(grounds, key=lambda ground: min(abs(ground[0] - x0), abs(ground[0] - x1)))
+            TRACKS["vss"].append([shield, min(x0, sx), max(x1, sx)])
+            square("v3", sx, shield, VIA)
+            box("m4", sx - WIRE / 2, min(shield, lo) - WIRE / 2, sx + WIRE / 2, max(shield, hi) + WIRE / 2)
 
 draw_tracks()
 
