@@ -184,7 +184,7 @@ TRACKS = {}   # net: [[y, x0, x1]] over every channel
 
 # Held and high-impedance nets keep an empty track or spine slot on each side, because
 # coupling from a neighbour that moves in the program step lands on them as error.
-QUIET = {"g", "s.net6", "cb", "rf", "nc", "ns", "a1.net1", "a1.net2"}
+QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "sg", "mbg", "kcg", "a1.net1", "a1.net2"}
 
 
 def spine(net, x, reach=None):
@@ -269,10 +269,9 @@ main_p = (p()
           .mos("a1.net3", "ib_a1", "vdda", 8, 2, ng=2)
           .mos("a1o", "ib_a1", "vdda", 12.8, 2, ng=2)
           .mos("ib_s", "ib_s", "vdda", 4, 2)
-          .mos("s.net2", "ib_s", "vdda", 4, 2)
-          .mos("s.net1", "ib_s", "vdda", 3.6, 2)
-          .mos("k.net1", "ib_s", "vdda", 2, 2)
-          .mos("k.net5", "ib_s", "vdda", 0.8, 2)
+          .mos("s.net1", "ib_s", "vdda", 4, 2)
+          .mos("k.net1", "ib_s", "k.net2", 20, 2, ng=2)
+          .mos("k.net6", "ib_s", "vdda", 0.8, 2)
           .mos("trim.net1", "ib_s", "vdda", 3.6, 2)
           .mos("ib_gm", "ib_gm", "vdda", 4, 2)
           .mos("gm.net1", "ib_gm", "vdda", 6.4, 2)
@@ -287,20 +286,20 @@ main_p = (p()
           .mos("gmo", "gm.net9", "gm.net12", 16, 4, ng=2)
           .mos("gm.net9", "gm.net9", "vdda", 1.6, 4))
 
-# Mreg with its fingers interdigitated, source and drain strips alternating. The switches
-# start past Cst2's right edge.
+# Mreg with its fingers interdigitated, source and drain strips alternating. Msens sits
+# in its own well on nc, and the switches start past Cst2's right edge.
 second_p = (p()
             .dummy(10, 2).mos("a1.net5", "a1.net1", "a1.net3", 10, 2).mos("a1.net4", "a1.net2", "a1.net3", 10, 2).dummy(10, 2)
-            .mos("nc", "g", "s.net4", 100, 0.5, ng=10)
-            .well("nc").mos("ns", "a1o", "nc", 50, 0.6, ng=5)
-            .well("vcol").mos("vpark", "vpark", "vcol", 5, 0.6)
+            .mos("nc", "g", "s.net3", 100, 0.5, ng=10)
+            .well("nc").mos("ns", "sg", "nc", 50, 0.6, ng=5)
             .well("vdda").skip(133)
             .mos("cb", "bal_b", "gmo", 2, 0.4).mos("cb", "bal", "cb", 1, 0.4)
             .mos("dl", "prog_b", "gmo", 4, 0.4).mos("dl", "prog", "dl", 2, 0.4)
             .mos("g", "reg_b", "rego", 2, 0.4).mos("g", "reg", "g", 1, 0.4)
-            .mos("s.net6", "byp_b", "g", 8, 0.4, ng=2).mos("g", "byp", "g", 4, 0.4)
+            .mos("s.net5", "byp_b", "g", 8, 0.4, ng=2).mos("g", "byp", "g", 4, 0.4)
             .mos("a1.net1", "sense_b", "vcol", 4, 0.4).mos("a1.net2", "sense_b", "ncs", 4, 0.4)
-            .mos("gm.net3", "gm_c_b", "gm.net4", 4, 0.4).mos("gm.net5", "gm_m_b", "gm.net4", 4, 0.4))
+            .mos("gm.net3", "gm_c_b", "gm.net4", 4, 0.4).mos("gm.net5", "gm_m_b", "gm.net4", 4, 0.4)
+            .mos("k.net2", "cbpre_b", "vdda", 4, 0.4))
 for bit in range(6):
     second_p.mos(f"bit{bit}.net1", f"trim{bit}", "vdda", 1, 0.45)
 
@@ -317,21 +316,25 @@ gm_n = (n()
         .mos("a1o", "a1.net5", "vss", 8, 1, ng=2))
 
 misc_n = (n()
-          .mos("ns", "s.net2", "s.net5", 32, 1, ng=4)
-          .mos("s.net2", "s.net2", "s.net3", 4, 1)
-          .mos("s.net1", "s.net1", "vss", 2, 2)
-          .mos("vpark", "s.net1", "vss", 2, 2)
-          .mos("k.net1", "k.net1", "k.net2", 1, 5)
-          .mos("k.net5", "k.net5", "k.net6", 1, 10)
-          .mos("k.net6", "k.net6", "vss", 1, 10)
-          .mos("k.net3", "cb", "k.net4", 1, 5)
-          .mos("nc", "k.net5", "k.net3", 4, 1))
+          .mos("ns", "mbg", "s.net4", 32, 1, ng=4)
+          .mos("s.net1", "s.net1", "s.net2", 4, 1)
+          .mos("k.net1", "k.net1", "k.net3", 10, 5, ng=2)
+          .mos("k.net6", "k.net6", "k.net7", 1, 10)
+          .mos("k.net7", "k.net7", "vss", 1, 10)
+          .mos("k.net4", "cb", "k.net5", 1, 5)
+          .mos("nc", "kcg", "k.net4", 4, 1))
 
 switches_n = (n()
               .mos("cb", "bal", "gmo", 1, 0.45).mos("cb", "bal_b", "cb", 0.5, 0.45)
               .mos("dl", "pre", "vpre", 2, 0.45).mos("dl", "pre_b", "dl", 1, 0.45)
               .mos("dl", "prog", "gmo", 2, 0.45).mos("dl", "prog_b", "dl", 1, 0.45)
-              .mos("a1.net1", "sense", "vcol", 2, 0.45).mos("a1.net1", "park", "vpark", 2, 0.45)
+              .mos("g", "reg", "rego", 1, 0.45).mos("g", "reg_b", "g", 0.5, 0.45)
+              .mos("s.net5", "byp", "g", 4, 0.45).mos("g", "byp_b", "g", 2, 0.45)
+              .mos("a1o", "sense", "sg", 2, 0.45).mos("sg", "sense_b", "sg", 1, 0.45)
+              .mos("sg", "park", "ns", 2, 0.45).mos("sg", "park_b", "sg", 1, 0.45)
+              .mos("s.net1", "cbpre", "mbg", 1, 0.45).mos("mbg", "cbpre_b", "mbg", 0.5, 0.45)
+              .mos("k.net6", "cbpre", "kcg", 1, 0.45).mos("kcg", "cbpre_b", "kcg", 0.5, 0.45)
+              .mos("a1.net1", "sense", "vcol", 2, 0.45).mos("a1.net1", "park", "sg", 2, 0.45)
               .mos("a1.net2", "sense", "ncs", 2, 0.45).mos("a1.net2", "park", "a1o", 2, 0.45)
               .mos("cb", "cbpre", "k.net1", 1, 0.45).mos("cb", "cbpre_b", "cb", 0.5, 0.45)
               .mos("rf", "ref", "trim.net1", 1, 0.45).mos("rf", "ref_b", "rf", 0.5, 0.45)
@@ -344,19 +347,20 @@ for bit in range(6):
      .mos(plate, "trm_b", "trim.net2", 1, 0.45)
      .mos(plate, inverse, "trim.net2", 1, 0.45))
 
+# R_ns and RR are cut into pieces of nearly the same length, so their end resistances track
 resistors = (Row("r", 0.0, "vss")
-             .res("vdda", "s.net4", 2, 15)
-             .res("g", "s.net6", 0.5, 38, segments=2)
-             .res("s.net5", "vss", 2, 61, segments=4)
+             .res("vdda", "s.net3", 2, 22.5)
+             .res("g", "s.net5", 0.5, 38, segments=2)
+             .res("s.net4", "vss", 2, 117, segments=5)
              .res("ns", "vss", 0.5, 385, segments=22)
-             .res("s.net3", "vss", 0.5, 123, segments=6)
-             .res("k.net2", "vss", 0.5, 192, segments=12)
-             .res("k.net4", "vss", 0.5, 192, segments=12)
-             .res("a1.net5", "a1.net6", 0.5, 10)
+             .res("s.net2", "vss", 0.5, 236, segments=10)
+             .res("k.net3", "vss", 5, 192, segments=8)
+             .res("k.net5", "vss", 0.5, 192, segments=8)
+             .res("a1.net5", "a1.net6", 0.5, 24)
              .res("gm.net1", "gm.net3", 0.5, 11.5)
              .res("gm.net3", "gm.net5", 0.5, 14)
              .res("gm.net5", "gm.net4", 0.5, 77, segments=4)
-             .res("trim.net1", "trim.net2", 0.5, 385, segments=22)
+             .res("trim.net1", "trim.net2", 0.5, 435, segments=24)
              .res("trim.net2", "vss", 1, 4.5))
 
 floor = 0.0
@@ -368,17 +372,20 @@ for row in (gm_n, main_p, second_p, misc_n, switches_n, resistors):
 # Capacitors over the rows: Cst2 over the analog rows, the others over the switches and
 # resistors. Each terminal drops on its own Metal4 spine.
 terminals = [
-    cap("s.net6", "vdda", 2.0, 2.0, 19.165, 19.165, 6, 6, side=1),
+    cap("s.net5", "vdda", 2.0, 2.0, 19.165, 19.165, 6, 6, side=1),
     cap("cb", "vss", 140.0, 2.0, 17.2, 17.2, 3, 3, side=1),
     cap("rf", "vss", 159.0, 68.0, 18.25, 18.25, 2, 2, side=1),
     cap("a1.net6", "a1o", 150.0, 118.0, 16.5, 16.5, 2, 2, side=1),
+    cap("mbg", "vss", 8.0, 170.0, 16.0, 16.0, 4, 4, side=-1),
+    cap("kcg", "vss", 172.0, 170.0, 18.0, 18.0, side=-1),
 ]
+
 # Trim plates: the top plates share one TopMetal1 bar and one spine
-x = 30.0
+x = 84.0
 for bit, (w, l) in enumerate(((1.83, 1.83), (1.83, 3.66), (3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (7.32, 14.64))):
-    terminals.append(cap("rf", f"trim.net{3 + bit}", x, 141.0, w, l, side=1, island=not bit))
+    terminals.append(cap("rf", f"trim.net{3 + bit}", x, 170.0, w, l, side=-1, island=not bit))
     x += max(w, 5.0) + 5.0
-box("tm1", 30.0, 140.8, x - 10.0 + 7.32, 143.0)
+box("tm1", 84.0, 169.8, x - 10.0 + 7.32, 172.0)
 width = max(row.cursor for row in rows)
 
 for pair in terminals:
@@ -398,10 +405,6 @@ for net in sorted(net for net, tracks in TRACKS.items() if len(tracks) > 1 and n
     slots = sorted((0.6 + TRACK * k for k in range(int(width / TRACK))), key=lambda x: abs(x - middle))
     spine(net, next(x for x in slots if free(net, x, min(ys), max(ys))))
 
-for one, x0, lo0, hi0 in SPINES:
-    for other, x1, lo1, hi1 in SPINES:
-        if one < other and abs(x0 - x1) < TRACK - 0.01 and lo0 < hi1 and lo1 < hi0:
-            raise SystemExit(f"spines of {one} and {other} collide at x={x0}")
 
 # A vss spine on each side of every quiet spine, tied to the vss tracks it crosses
 for net, x, lo, hi in list(SPINES):
@@ -413,6 +416,11 @@ for net, x, lo, hi in list(SPINES):
                     track[1], track[2] = min(track[1], gx), max(track[2], gx)
                     square("v3", gx, track[0], VIA)
             SPINES.append(("vss", gx, lo, hi))
+
+for k, (one, x0, lo0, hi0) in enumerate(SPINES):
+    for other, x1, lo1, hi1 in SPINES[k + 1:]:
+        if abs(x0 - x1) < WIRE + 0.22 and lo0 < hi1 + 1 and lo1 < hi0 + 1:
+            raise SystemExit(f"spines of {one} and {other} collide at x={x0:.2f}")
 
 # A vss line in the empty slot on each side of every quiet track
 grounds = [(x, lo, hi) for net, x, lo, hi in SPINES if net == "vss"]
