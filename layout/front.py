@@ -58,8 +58,8 @@ class Row:
     """Devices side by side on one baseline. Source and drain stubs rise on Metal2 to the
     tracks above the row, gate and tie stubs fall to the tracks below; tracks are Metal3."""
 
-    def __init__(self, kind, x, body):
-        self.kind, self.x, self.body, self.parts = kind, x, body, []
+    def __init__(self, kind, x, body, ring=False):
+        self.kind, self.x, self.body, self.parts, self.ring = kind, x, body, [], ring
 
     def mos(self, *args, **kwargs):
         self.parts.append(("_mos", args, kwargs))
@@ -155,12 +155,29 @@ class Row:
         self.cursor = x + segments * (w + gap) + 0.8
         self.height = max(self.height, piece + 0.4)
 
+    def guard_ring(self, x0, y0, x1, y1, width=0.5):
+        """Substrate ring on vss around the row, with contacts all the way round."""
+        for side in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+            box("activ", *side)
+            box("psd", side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+            box("m1", side[0] + 0.1, side[1] + 0.1, side[2] - 0.1, side[3] - 0.1)
+            horizontal = side[2] - side[0] > side[3] - side[1]
+            length = (side[2] - side[0]) if horizontal else (side[3] - side[1] - 2 * width - 0.4)
+            for k in range(int((length - 0.5) / 0.36)):
+                offset = 0.25 + 0.08 + k * 0.36 + (0 if horizontal else width + 0.2)
+                cx = side[0] + offset if horizontal else (side[0] + side[2]) / 2
+                cy = (side[1] + side[3]) / 2 if horizontal else side[1] + offset
+                square("cont", cx, cy, 0.16)
+        self.down.append((self.body, x0 + width / 2, y0 + width / 2))
+
     def close(self):
         if self.kind == "p":
             for x0, x1 in self.wells:
                 box("nwell", x0 - 0.7, self.y - 1.0, x1 - 0.8, self.y + self.height + 0.8)
         if self.kind in "np":
             box("tgo", self.x - 1.0, self.y - 1.0, self.cursor - 1.0, self.y + self.height + 0.8)
+        if self.ring:
+            self.guard_ring(self.x - 2.1, self.y - 2.1, self.cursor + 0.1, self.y + self.height + 1.9)
         for pins, base, step in ((self.up, self.y + self.height + 1.0, TRACK), (self.down, self.y - 1.6, -TRACK)):
             order = list(dict.fromkeys(net for net, _, _ in pins))
             slot, last = 0, None
@@ -324,7 +341,7 @@ misc_n = (n()
           .mos("k.net4", "cb", "k.net5", 1, 5)
           .mos("nc", "kcg", "k.net4", 4, 1))
 
-switches_n = (n()
+switches_n = (Row("n", 0.0, "vss", ring=True)
               .mos("cb", "bal", "gmo", 1, 0.45).mos("cb", "bal_b", "cb", 0.5, 0.45)
               .mos("dl", "pre", "vpre", 2, 0.45).mos("dl", "pre_b", "dl", 1, 0.45)
               .mos("dl", "prog", "gmo", 2, 0.45).mos("dl", "prog_b", "dl", 1, 0.45)
