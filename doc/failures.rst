@@ -273,3 +273,16 @@ Internal net names lost in the redrawn leaves
   compared device by device with the old one and its bench gives the same
   figures, so the names were left as xschem writes them. A net that a bench
   must probe is drawn with lab_wire, as on front's top sheet.
+
+Programming error of -6 % on the first extracted core
+  The first drawing of front ran every net on Metal3 tracks at 0.8 um pitch and
+  Metal4 spines at the same pitch, with no regard to what lay beside them. On the
+  extracted core the program bench read -6.1 % at low mobility and +1.7 % at
+  high mobility (tt, code 1000, Icol 183 uA), against -1.0 % and +0.5 % for the
+  schematic without its wire loads. With every coupling capacitor of front moved
+  to vss the same run read 0.0 %, and keeping only the couplings of Mreg's gate
+  and Cst2's plate brought back -6.6 %. Mreg's gm is near 0.4 mS, so 25 uV on
+  the held gate is already 1 % of a 1 uA line, and a few fF to a moving net is
+  enough. The held nets now keep an empty slot on each side of their tracks and
+  spines, filled with a vss line, and the trim plates share one spine. The same
+  bench then read -1.4 % and +1.4 %.

@@ -69,7 +69,7 @@ with both of them open, and the park switches are NMOS only.
      - A1 with its input switches and bias mirror
    * - ``front_sense``
      - ``xsense``
-     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens, Mb1 and its bias, R_ns, park replica, wire loads of NC, NS and the gate
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens, Mb1 and its bias, R_ns, park replica
    * - ``front_gm``
      - ``xgm``
      - Gm, the two switches that set its three levels, and its bias
@@ -122,8 +122,7 @@ the two switches.
 On the left, MPK is a tenth of Msens, fed from vcol and loaded by the park
 current that MNP0 and MNP1 mirror from MPS3. Its gate, ``vpark``, is where
 Msens's gate must sit for the balanced current, and A1 follows it while parked.
-The wire loads CPC, CPN and CPG are estimates of the routing on NC, NS and the
-gate.
+The wiring on NC, NS and the gate is that of the drawn layout (see Layout).
 
 Gm
 --
@@ -181,6 +180,134 @@ steps at R_ns of 200 kOhm. Each plate is switched by its own bit cell:
 
 MTC holds the plate on vtr while idle. In the program step MTD keeps it there when
 the bit is clear, and MTB with MTA pulls it to vss when the bit is set.
+
+Layout
+------
+
+.. image:: front_layout.png
+   :alt: front layout
+
+The layout is drawn by ``layout/front.py``, a KLayout Python script that places
+the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim) and draws every
+wire from its own coordinates. ``make layout`` writes ``build/gds/front.gds``, and
+``make build`` includes it. The picture above is made by ``layout/picture.py``.
+
+The devices stand in six rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Contents
+   * - Gm NMOS
+     - MNG0 to MNG6 in fingers of 8 um (MNG1 and MNG2 as two halves each), then A1's MNA1 to MNA3
+   * - PMOS, first
+     - the first half of A1's quad, the bias mirrors of ib_a1, ib_s and ib_gm, Gm's pair and cascode mirror
+   * - PMOS, second
+     - the second half of A1's quad, Mreg in ten interdigitated fingers, Msens in its own well on nc, then the PMOS switches
+   * - NMOS, sink
+     - Mb1, MB0 and the sink (MSKR, MKD1, MKD2, MSK, MKC)
+   * - NMOS switches
+     - every NMOS switch and dummy, and the trim bit cells, inside a substrate ring on vss
+   * - Resistors
+     - every rppd, cut into pieces of 15 to 24 um joined head to head
+
+A1's input pair is a common-centroid quad. Each of MA1 and MA2 is split into two
+halves of 10 um, the first PMOS row holds MA1 then MA2 and the second row MA2 then
+MA1, at the same x, with a shorted dummy at each end of both rows. The PMOS
+switches start past Cst2's right edge, so no switch lies under Cst2 and none is
+next to Msens or Mb1.
+
+The capacitors lie over the rows, on Metal5 and TopMetal1. Each is an array of
+unit cap_cmim whose bottom plates share one Metal5 sheet and whose top plates are
+strapped on TopMetal1. LVS adds parallel units by area, so an array matches its
+single schematic device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Capacitor
+     - Units
+     - Place
+   * - Cst2
+     - 6 x 6 of 19.165 um
+     - lower left, over the Gm and PMOS rows
+   * - Cb
+     - 3 x 3 of 17.2 um
+     - lower right
+   * - Cst1
+     - 2 x 2 of 18.25 um
+     - right, above Cb
+   * - CC
+     - 2 x 2 of 16.5 um
+     - right, above Cst1
+   * - CHB
+     - 4 x 4 of 16 um
+     - upper left, over the switches and resistors
+   * - CHK, trim plates
+     - one unit each
+     - upper middle and right
+
+Each row has a channel of Metal3 tracks above it for sources and drains and one
+below it for gates and well ties, one track for each net, reached by Metal2 stubs.
+A net that leaves its row runs on a Metal4 spine that crosses the channels, and
+each capacitor terminal comes down on a spine of its own. The held nets (Mreg's
+gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate sg, mbg, kcg and A1's inputs)
+keep an empty slot on each side of their tracks and spines, and that slot holds a
+vss line. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of a
+1 uA line, and a few fF to a net that moves in the program step is enough to show.
+
+The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
+DRC, LVS and one static row on the extracted front, and plants one layout fault
+(one half of MA1 gated from MA2's input), which LVS must catch. The models
+configuration ``signoff/balcor.toml`` names the same GDS, so every row there
+simulates the extracted front. The wire-load estimates CPG, CPN, CPC and CPB were
+removed from the sheets for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC errors
+     - 0
+     - balcor_front run
+   * - LVS
+     - match
+     - balcor_front run
+   * - Area (bounding box)
+     - 54,930 um2
+     - balcor_front run
+   * - rf with SWREF closed, tt
+     - 1.022 V
+     - front_static bench, extracted
+   * - rf, ss_cold and ff_hot
+     - 1.114 V and 0.929 V
+     - front_static bench, extracted
+   * - err_pct, code 1000, tt, mobility 3 and 30
+     - -1.36 % and +1.45 %
+     - program bench, extracted
+   * - the same on the schematic
+     - -0.78 % and +0.63 %
+     - program bench, schematic without wire loads
+
+The program figures come from ``signoff sim signoff/balcor.toml program --corner
+tt -j 2`` with and without ``--schematic``. The extracted core misses the 1 %
+of error_1u_typical at both mobilities. We reran the high-mobility deck by hand
+with front's extracted netlist edited (on the drawing before the switch ring,
+which moves the figure by less than 0.01 %). With every coupling capacitor of
+front moved to vss it reads +1.05 %, and with front's wiring capacitance left
+out it reads +1.06 %, so about 0.4 % comes from couplings and the rest from the
+drawn devices themselves. Merging the fingers and resistor pieces back into
+single devices brings it to +0.89 %.
+
+The drawing is 217 um by 253 um, larger than the 200 um by 150 um planned,
+because the channels take about two thirds of each row's height. The PMOS
+switches have no ring of their own beyond their well and its ties.
 
 Editing the sheets
 ------------------

@@ -27,7 +27,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1430 190 2 0 {name=SWBYP l=0.4u w=8u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 290 0 0 {name=DBYP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1590 190 0 1 {name=SWBYPN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 190 0 0 {name=DBYPN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 2080 300 0 0 {name=CPG model=cparasitic C=50f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1130 460 0 0 {name=MSENS l=0.6u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 490 480 3 0 {name=SWSER l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 510 0 0 {name=DSER l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -36,8 +35,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 820 410 0 0 {name=DDIO l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1130 680 0 0 {name=MB1 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1150 790 0 0 {name=RB w=2u l=117u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1310 620 0 0 {name=RNS w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 1230 620 0 0 {name=CPN model=cparasitic C=50f spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 1530 440 0 0 {name=CPC model=cparasitic C=200f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 120 0 1 {name=MPS0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 310 120 0 0 {name=MPS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 680 0 1 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -69,19 +66,11 @@ T {MB1 32u/1u ng=4
 bias, eight
 times MB0} 1100 720 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1150 680 0 1 {name=l3 lab=vss}
-T {CPN 50f
-estimated
-wire load} 1235 660 0 0 0.2 0.2 {}
 T {RNS 0.5u/385u
 200 kOhm sense
 resistance, rppd because
 rhigh moved ns by 0.35 V
 over the corners} 1325 605 0 0 0.2 0.2 {}
-T {CPC 200f
-estimated wire
-load of the
-column pin and
-wiring} 1540 475 0 0 0.2 0.2 {}
 T {RZ 0.5u/38u
 20 kOhm zero for
 60 deg at Icol
@@ -101,9 +90,6 @@ takes back the
 hold charge} 1950 335 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1960 290 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 1920 290 0 0 {name=l9 lab=reg}
-T {CPG 50f
-estimated
-wire load} 2090 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 280 0 1 {name=l10 lab=reg_b}
 C {lab_pin.sym} 2220 220 0 1 {name=l11 lab=vdda}
 C {ipin.sym} 420 460 0 0 {name=p9 lab=a1o}
@@ -262,9 +248,7 @@ N 1170 430 1170 460 {}
 N 1190 240 1230 240 {}
 N 1230 240 1230 320 {}
 N 1230 240 1330 240 {}
-N 1230 560 1230 590 {}
 N 1230 560 1310 560 {}
-N 1230 650 1230 900 {}
 N 1230 900 1310 900 {}
 N 1310 560 1310 590 {}
 N 1310 560 1430 560 {}
@@ -279,9 +263,7 @@ N 1330 240 1410 240 {}
 N 1410 160 1570 160 {}
 N 1410 220 1410 240 {}
 N 1410 240 1570 240 {}
-N 1530 380 1530 410 {}
 N 1530 380 1590 380 {}
-N 1530 470 1530 900 {}
 N 1530 900 2080 900 {}
 N 1570 220 1570 240 {}
 N 1570 240 1780 240 {}
@@ -301,9 +283,7 @@ N 1960 320 2020 320 {}
 N 2020 160 2020 240 {}
 N 2020 240 2020 320 {}
 N 2020 240 2080 240 {}
-N 2080 240 2080 270 {}
 N 2080 240 2190 240 {}
-N 2080 330 2080 900 {}
 N 2080 900 2400 900 {}
 N 2190 240 2190 360 {}
 N 2220 220 2220 240 {}

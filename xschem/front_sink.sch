@@ -26,7 +26,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 980 290 0 0 {name=DHK l=0.45u w=0.5u ng=1 m=1 mod
 C {sg13g2_pr/cap_cmim.sym} 1120 400 0 0 {name=CHK model=cap_cmim w=18u l=18u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 180 1 0 {name=SWCBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 250 0 0 {name=DCBP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 720 300 0 0 {name=CPB model=cparasitic C=20f spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 140 330 0 1 {name=l0 lab=vss}
 T {SWCBP 1u/0.45u
 recentres Cb every line} 350 120 0 0 0.2 0.2 {}
@@ -40,9 +39,6 @@ T {CB 51.6u x 51.6u
 4 pF, kT/C times
 sink gm stays near
 0.1 nA} 600 290 0 0 0.2 0.2 {}
-T {CPB 20f
-estimated
-wire load} 730 335 0 0 0.2 0.2 {}
 T {MSK 1u/5u
 long device in
 strong inversion
@@ -128,9 +124,7 @@ N 580 330 580 700 {}
 N 580 700 720 700 {}
 N 640 140 640 200 {}
 N 640 200 720 200 {}
-N 720 200 720 270 {}
 N 720 200 780 200 {}
-N 720 330 720 700 {}
 N 720 700 840 700 {}
 N 780 200 780 460 {}
 N 780 460 800 460 {}
