@@ -294,10 +294,17 @@ removed from the sheets for that reason.
    * - the same on the schematic
      - -0.78 % and +0.63 %
      - program bench, schematic without wire loads
+   * - err_pct at ss_cold, mobility 3 and 30
+     - -1.05 % and +0.59 %
+     - program bench, extracted
+   * - err_pct at ff_hot, mobility 3 and 30
+     - -1.86 % and +2.57 %
+     - program bench, extracted
 
 The program figures come from ``signoff sim signoff/balcor.toml program --corner
-tt -j 2`` with and without ``--schematic``. The extracted core misses the 1 %
-of error_1u_typical at both mobilities. We reran the high-mobility deck by hand
+tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
+extracted core. The extracted core misses the 1 % of error_1u_typical at both
+mobilities, and the 2 % of error_1u at ff_hot and high mobility. We reran the high-mobility deck by hand
 with front's extracted netlist edited (on the drawing before the switch ring,
 which moves the figure by less than 0.01 %). With every coupling capacitor of
 front moved to vss it reads +1.05 %, and with front's wiring capacitance left
