@@ -58,8 +58,8 @@ class Row:
     """Devices side by side on one baseline. Source and drain stubs rise on Metal2 to the
     tracks above the row, gate and tie stubs fall to the tracks below; tracks are Metal3."""
 
-    def __init__(self, kind, x, body, ring=False):
-        self.kind, self.x, self.body, self.parts, self.ring = kind, x, body, [], ring
+    def __init__(self, kind, x, body, ring=False, first=()):
+        self.kind, self.x, self.body, self.parts, self.ring, self.first = kind, x, body, [], ring, first
 
     def mos(self, *args, **kwargs):
         self.parts.append(("_mos", args, kwargs))
@@ -179,7 +179,8 @@ class Row:
         if self.ring:
             self.guard_ring(self.x - 2.1, self.y - 2.1, self.cursor + 0.1, self.y + self.height + 1.9)
         for pins, base, step in ((self.up, self.y + self.height + 1.0, TRACK), (self.down, self.y - 1.6, -TRACK)):
-            order = list(dict.fromkeys(net for net, _, _ in pins))
+            # nets named first take the slots nearest the row, so their stubs are short
+            order = sorted(dict.fromkeys(net for net, _, _ in pins), key=lambda net: net not in self.first)
             slot, last = 0, None
             for net in order:
                 slot += 2 if net in QUIET or last in QUIET else 1 if last else 0
@@ -305,7 +306,8 @@ main_p = (p()
 
 # Mreg with its fingers interdigitated, source and drain strips alternating. Msens sits
 # in its own well on nc, and the switches start past Cst2's right edge.
-second_p = (p()
+# Mreg's gate takes the first track over the switches, so its stubs run short beside rego's
+second_p = (Row("p", 0.0, "vdda", first=("g",))
             .dummy(10, 2).mos("a1.net5", "a1.net1", "a1.net3", 10, 2).mos("a1.net4", "a1.net2", "a1.net3", 10, 2).dummy(10, 2)
             .mos("nc", "g", "s.net3", 100, 0.5, ng=10)
             .well("nc").mos("ns", "sg", "nc", 50, 0.6, ng=5)
@@ -341,7 +343,7 @@ misc_n = (n()
           .mos("k.net4", "cb", "k.net5", 1, 5)
           .mos("nc", "kcg", "k.net4", 4, 1))
 
-switches_n = (Row("n", 0.0, "vss", ring=True)
+switches_n = (Row("n", 0.0, "vss", ring=True, first=("g",))
               .mos("cb", "bal", "gmo", 1, 0.45).mos("cb", "bal_b", "cb", 0.5, 0.45)
               .mos("dl", "pre", "vpre", 2, 0.45).mos("dl", "pre_b", "dl", 1, 0.45)
               .mos("dl", "prog", "gmo", 2, 0.45).mos("dl", "prog_b", "dl", 1, 0.45)
