@@ -285,4 +285,7 @@ Programming error of -6 % on the first extracted core
   the held gate is already 1 % of a 1 uA line, and a few fF to a moving net is
   enough. The held nets now keep an empty slot on each side of their tracks and
   spines, filled with a vss line, and the trim plates share one spine. The same
-  bench then read -1.4 % and +1.4 %.
+  bench then read -1.4 % and +1.4 %. Of what was left, the 2.7 fF between the
+  gate and rego mattered most, because rego swings once the hold switch opens,
+  so the gate now takes the first track over the switches. The bench then read
+  -1.2 % and +1.1 %.

@@ -280,7 +280,7 @@ removed from the sheets for that reason.
      - match
      - balcor_front run
    * - Area (bounding box)
-     - 54,930 um2
+     - 55,451 um2
      - balcor_front run
    * - rf with SWREF closed, tt
      - 1.022 V
@@ -289,30 +289,33 @@ removed from the sheets for that reason.
      - 1.114 V and 0.929 V
      - front_static bench, extracted
    * - err_pct, code 1000, tt, mobility 3 and 30
-     - -1.36 % and +1.45 %
+     - -1.22 % and +1.11 %
      - program bench, extracted
    * - the same on the schematic
      - -0.78 % and +0.63 %
      - program bench, schematic without wire loads
    * - err_pct at ss_cold, mobility 3 and 30
-     - -1.05 % and +0.59 %
+     - -0.73 % and +0.51 %
      - program bench, extracted
    * - err_pct at ff_hot, mobility 3 and 30
-     - -1.86 % and +2.57 %
+     - -1.93 % and +1.89 %
      - program bench, extracted
 
 The program figures come from ``signoff sim signoff/balcor.toml program --corner
 tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
 extracted core. The extracted core misses the 1 % of error_1u_typical at both
-mobilities, and the 2 % of error_1u at ff_hot and high mobility. We reran the high-mobility deck by hand
-with front's extracted netlist edited (on the drawing before the switch ring,
-which moves the figure by less than 0.01 %). With every coupling capacitor of
-front moved to vss it reads +1.05 %, and with front's wiring capacitance left
-out it reads +1.06 %, so about 0.4 % comes from couplings and the rest from the
-drawn devices themselves. Merging the fingers and resistor pieces back into
-single devices brings it to +0.89 %.
+mobilities, and meets the 2 % of error_1u at the three corners. We reran the
+high-mobility deck at tt by hand with front's extracted netlist edited, on an
+earlier drawing that read +1.45 %. With every coupling capacitor of front moved
+to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
+Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
+swings once the hold switch is open. Mreg's gate now takes the first track over
+the switches, which leaves 1.7 fF and gives the +1.11 % above. Merging the fingers
+and resistor pieces back into single devices brought the uncoupled run to
++0.89 %, and a reltol of 1e-5 moves neither the schematic nor the extracted
+figure by more than 0.001 %.
 
-The drawing is 217 um by 253 um, larger than the 200 um by 150 um planned,
+The drawing is 217 um by 255 um, larger than the 200 um by 150 um planned,
 because the channels take about two thirds of each row's height. The PMOS
 switches have no ring of their own beyond their well and its ties.
 
