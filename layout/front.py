@@ -1,4 +1,4 @@
-"""Layout of front: kit PCells in rows, wiring in channels, capacitor arrays above and below."""
+"""Layout of front: kit PCells in rows, wiring in channels, capacitor arrays over the rows."""
 
 import os
 import sys
@@ -180,7 +180,7 @@ class Row:
             self.guard_ring(self.x - 2.1, self.y - 2.1, self.cursor + 0.1, self.y + self.height + 1.9)
         for pins, base, step in ((self.up, self.y + self.height + 1.0, TRACK), (self.down, self.y - 1.6, -TRACK)):
             # nets named first take the slots nearest the row, so their stubs are short
-            order = sorted(dict.fromkeys(net for net, _, _ in pins), key=lambda net: net not in self.first)
+            order = sorted(dict.fromkeys(net for net, _, _ in pins), key=lambda net: (list(self.first) + [net]).index(net))
             slot, last = 0, None
             for net in order:
                 slot += 2 if net in QUIET or last in QUIET else 1 if last else 0
@@ -230,11 +230,16 @@ def draw_tracks():
 
 # Capacitors
 
+MOVING = []   # bottom plates on signal nets, which no other quiet spine may pass under
+
+
 def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0, island=True):
     """Array of unit cap_cmim. The bottom plates share one Metal5 sheet and the top plates are
     strapped on TopMetal1. Both terminals come out on the side that faces the rows (side -1
     below the array, +1 above) as Metal4 pads for a spine."""
     width, height = nx * (w + gap) - gap, ny * (l + gap) - gap
+    if bottom_net not in ("vss", "vdda"):
+        MOVING.append((top_net, x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6))
     for i in range(nx):
         for j in range(ny):
             pcell("cmim", {"w": um(w), "l": um(l)}, x + i * (w + gap), y + j * (l + gap))
@@ -248,7 +253,7 @@ def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0, island=Tr
     box("m5", x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6)
     box("m5", x - 0.6, min(near, edge), bx + 1.0, max(near, edge))
 
-    # top plates
+    # top plate straps
     for j in range(ny):
         cy = y + j * (l + gap) + l / 2
         box("tm1", tx - 1.0, cy - 1.0, x + width - w / 2 + 1.0, cy + 1.0)
@@ -306,8 +311,9 @@ main_p = (p()
 
 # Mreg with its fingers interdigitated, source and drain strips alternating. Msens sits
 # in its own well on nc, and the switches start past Cst2's right edge.
-# Mreg's gate takes the first track over the switches, so its stubs run short beside rego's
-second_p = (Row("p", 0.0, "vdda", first=("g",))
+# Mreg's gate takes the first track over the switches, so its stubs run short beside rego's,
+# and the interleaved strips of Mreg and Msens reach their tracks soon after
+second_p = (Row("p", 0.0, "vdda", first=("g", "nc", "ns", "s.net3"))
             .dummy(10, 2).mos("a1.net5", "a1.net1", "a1.net3", 10, 2).mos("a1.net4", "a1.net2", "a1.net3", 10, 2).dummy(10, 2)
             .mos("nc", "g", "s.net3", 100, 0.5, ng=10)
             .well("nc").mos("ns", "sg", "nc", 50, 0.6, ng=5)
@@ -394,17 +400,17 @@ terminals = [
     cap("s.net5", "vdda", 2.0, 2.0, 19.165, 19.165, 6, 6, side=1),
     cap("cb", "vss", 140.0, 2.0, 17.2, 17.2, 3, 3, side=1),
     cap("rf", "vss", 159.0, 68.0, 18.25, 18.25, 2, 2, side=1),
-    cap("a1.net6", "a1o", 150.0, 118.0, 16.5, 16.5, 2, 2, side=1),
+    cap("a1.net6", "a1o", 172.0, 196.0, 16.5, 16.5, 2, 2, side=-1),
     cap("mbg", "vss", 8.0, 170.0, 16.0, 16.0, 4, 4, side=-1),
-    cap("kcg", "vss", 172.0, 170.0, 18.0, 18.0, side=-1),
+    cap("kcg", "vss", 150.0, 118.0, 18.0, 18.0, side=1),
 ]
 
 # Trim plates: the top plates share one TopMetal1 bar and one spine
 x = 84.0
 for bit, (w, l) in enumerate(((1.83, 1.83), (1.83, 3.66), (3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (7.32, 14.64))):
     terminals.append(cap("rf", f"trim.net{3 + bit}", x, 170.0, w, l, side=-1, island=not bit))
-    x += max(w, 5.0) + 5.0
-box("tm1", 84.0, 169.8, x - 10.0 + 7.32, 172.0)
+    last, x = x + w, x + max(w + 3.0, 7.5)
+box("tm1", 84.0, 169.8, last, 172.0)
 width = max(row.cursor for row in rows)
 
 for pair in terminals:
@@ -413,6 +419,8 @@ for pair in terminals:
 
 
 def free(net, x, lo, hi):
+    if net in QUIET and any(x0 - 1 < x < x1 + 1 and lo < y1 and y0 < hi for own, x0, y0, x1, y1 in MOVING if own != net):
+        return False
     return all(abs(x - x1) > (3 if net in QUIET or other in QUIET else 1) * TRACK - 0.01 or hi < lo1 - 1 or hi1 < lo - 1
                for other, x1, lo1, hi1 in SPINES)
 
@@ -435,6 +443,10 @@ for net, x, lo, hi in list(SPINES):
                     track[1], track[2] = min(track[1], gx), max(track[2], gx)
                     square("v3", gx, track[0], VIA)
             SPINES.append(("vss", gx, lo, hi))
+
+for net, x, lo, hi in SPINES:
+    if net in QUIET and any(x0 - 1 < x < x1 + 1 and lo < y1 and y0 < hi for own, x0, y0, x1, y1 in MOVING if own != net):
+        raise SystemExit(f"the spine of {net} at x={x:.2f} passes under a moving plate")
 
 for k, (one, x0, lo0, hi0) in enumerate(SPINES):
     for other, x1, lo1, hi1 in SPINES[k + 1:]:
