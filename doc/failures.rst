@@ -288,4 +288,6 @@ Programming error of -6 % on the first extracted core
   bench then read -1.4 % and +1.4 %. Of what was left, the 2.7 fF between the
   gate and rego mattered most, because rego swings once the hold switch opens,
   so the gate now takes the first track over the switches. The bench then read
-  -1.2 % and +1.1 %.
+  -1.2 % and +1.1 %, and still does after CC was moved so that no held net's
+  spine passes under its moving bottom plate. That is outside error_1u_typical,
+  and it is listed as pending.

@@ -240,15 +240,18 @@ single schematic device.
    * - Cst1
      - 2 x 2 of 18.25 um
      - right, above Cb
-   * - CC
-     - 2 x 2 of 16.5 um
+   * - CHK
+     - one unit of 18 um
      - right, above Cst1
    * - CHB
      - 4 x 4 of 16 um
      - upper left, over the switches and resistors
-   * - CHK, trim plates
+   * - trim plates
      - one unit each
-     - upper middle and right
+     - upper middle
+   * - CC
+     - 2 x 2 of 16.5 um
+     - upper right, over the resistors
 
 Each row has a channel of Metal3 tracks above it for sources and drains and one
 below it for gates and well ties, one track for each net, reached by Metal2 stubs.
@@ -256,8 +259,9 @@ A net that leaves its row runs on a Metal4 spine that crosses the channels, and
 each capacitor terminal comes down on a spine of its own. The held nets (Mreg's
 gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate sg, mbg, kcg and A1's inputs)
 keep an empty slot on each side of their tracks and spines, and that slot holds a
-vss line. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of a
-1 uA line, and a few fF to a net that moves in the program step is enough to show.
+vss line. No spine of a held net passes under CC or the trim plates, whose bottom
+plates move. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of
+a 1 uA line, and a few fF to a net that moves in the program step is enough to show.
 
 The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
 DRC, LVS and one static row on the extracted front, and plants one layout fault
@@ -280,7 +284,7 @@ removed from the sheets for that reason.
      - match
      - balcor_front run
    * - Area (bounding box)
-     - 55,451 um2
+     - 55,321 um2
      - balcor_front run
    * - rf with SWREF closed, tt
      - 1.022 V
@@ -289,16 +293,16 @@ removed from the sheets for that reason.
      - 1.114 V and 0.929 V
      - front_static bench, extracted
    * - err_pct, code 1000, tt, mobility 3 and 30
-     - -1.22 % and +1.11 %
+     - -1.19 % and +1.12 %
      - program bench, extracted
    * - the same on the schematic
      - -0.78 % and +0.63 %
      - program bench, schematic without wire loads
    * - err_pct at ss_cold, mobility 3 and 30
-     - -0.73 % and +0.51 %
+     - -0.70 % and +0.53 %
      - program bench, extracted
    * - err_pct at ff_hot, mobility 3 and 30
-     - -1.93 % and +1.89 %
+     - -1.90 % and +1.90 %
      - program bench, extracted
 
 The program figures come from ``signoff sim signoff/balcor.toml program --corner
@@ -310,10 +314,13 @@ earlier drawing that read +1.45 %. With every coupling capacitor of front moved
 to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
 Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
 swings once the hold switch is open. Mreg's gate now takes the first track over
-the switches, which leaves 1.7 fF and gives the +1.11 % above. Merging the fingers
-and resistor pieces back into single devices brought the uncoupled run to
-+0.89 %, and a reltol of 1e-5 moves neither the schematic nor the extracted
-figure by more than 0.001 %.
+the switches, which leaves 1.7 fF and gave +1.11 %. Merging the fingers and
+resistor pieces back into single devices brought the uncoupled run to +0.89 %,
+and a reltol of 1e-5 moves neither the schematic nor the extracted figure by more
+than 0.001 %. At low mobility the same drawing read -1.22 %, +0.27 % with the
+couplings moved to vss and +0.11 % with no wiring capacitance. There most of the
+coupling lies inside Mreg, Msens and Mb1, between their own interleaved strips
+and stubs, which no change of tracks removed.
 
 The drawing is 217 um by 255 um, larger than the 200 um by 150 um planned,
 because the channels take about two thirds of each row's height. The PMOS
