@@ -9,9 +9,9 @@ iib_a1 ib_a1 0 1u
 iib_gm ib_gm 0 1u
 iib_s ib_s 0 5u
 
-* column side held still
+* column side held still, with ncs 50 mV off vcol so that A1 settles at a rail
 vvcol vcol 0 1.8
-vncs ncs vcol 0
+vncs ncs vcol 0.05
 vvpre vpre 0 0.4
 vgmin gmin 0 0.9
 rnc nc vss 100meg
