@@ -31,8 +31,9 @@ Gm drives the pixel's gate until the pixel carries the DAC's current.
 ## Results
 
 The table is written by `scripts/readme_results.py` from the report of the
-sign-off run that CI makes. Every figure so far comes from the schematic; no
-block is drawn yet. Codes below 128 open the program step at eight times their
+sign-off run that CI makes. The figures below come from the schematic. The
+front is now drawn (see `doc/front.rst`), and the next run simulates its extracted
+netlist in every row. Codes below 128 open the program step at eight times their
 current for 2 us, so that a 10 nA line crosses the pixel's dead zone in time
 (see `doc/sequencer.rst`). Each row that is not met stands in `signoff/pending` with its
 reason, and the design failures met on the way are in `doc/failures.rst`.
@@ -124,6 +125,7 @@ KLayout) for the sequencer's place and route, and the IHP SG13G2 kit under
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, each drawn with wires (pictures in `doc/`): `front` (the column front, as five sub-sheets, see `doc/front.rst`), `reg_ota`, `dac`, `level_shifter`, `bias`, and `comparator`, which is built and tested alone and not yet used by the macro |
+| `layout/` | The KLayout script that draws `front` from the kit's PCells, and the one that makes its picture |
 | `spice/` | Hand-written levels above: `balcor_core` and the macro `balcor` |
 | `rtl/` | The sequencer in SystemVerilog, and its co-simulation top |
 | `models/` | The panel's TFT in Verilog-A |
