@@ -74,7 +74,7 @@ with both of them open.
      - A1 with its input switches and bias mirror
    * - ``front_sense``
      - ``xsense``
-     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns, wire loads of NC, NS and the gate
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns
    * - ``front_gm``
      - ``xgm``
      - Gm, the two switches that set its three levels, and its bias
@@ -141,8 +141,7 @@ loop 60 degrees at Icol 10 and 183 uA. In the hold, SWBYP bypasses Rz with about
 SWBYPN), so the gate is passed at any level, and DREG, DREGN, DBYP and DBYPN are
 their dummies.
 
-The wire loads CPC, CPN and CPG are estimates of the routing on NC, NS and the
-gate.
+The wiring on NC, NS and the gate is that of the drawn layout (see Layout).
 
 Gm
 --
@@ -204,6 +203,151 @@ steps at R_ns of 200 kOhm. Each plate is switched by its own bit cell:
 
 MTC holds the plate on vtr while idle. In the program step MTD keeps it there when
 the bit is clear, and MTB with MTA pulls it to vss when the bit is set.
+
+Layout
+------
+
+.. image:: front_layout.png
+   :alt: front layout
+
+The layout is drawn by ``layout/front.py``, a KLayout Python script that places
+the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim) and draws every
+wire from its own coordinates. ``make layout`` writes ``build/gds/front.gds``, and
+``make build`` includes it. The picture above is made by ``layout/picture.py``.
+
+The devices stand in six rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Contents
+   * - Gm NMOS
+     - MNG0 to MNG6 in fingers of 8 um (MNG1 and MNG2 as two halves each), then A1's MNA1 to MNA3
+   * - PMOS, first
+     - the first half of A1's quad, the bias mirrors of ib_a1, ib_s and ib_gm, Gm's pair and cascode mirror
+   * - PMOS, second
+     - the second half of A1's quad, Mreg in ten interdigitated fingers, Msens in its own well on nc, then the PMOS switches
+   * - NMOS, sink
+     - Mb1, MB0 and the sink (MSKR, MKD1, MKD2, MSK, MKC)
+   * - NMOS switches
+     - every NMOS switch and dummy, and the trim bit cells, inside a substrate ring on vss
+   * - Resistors
+     - every rppd, cut into pieces of 15 to 24 um joined head to head
+
+A1's input pair is a common-centroid quad. Each of MA1 and MA2 is split into two
+halves of 10 um, the first PMOS row holds MA1 then MA2 and the second row MA2 then
+MA1, at the same x, with a shorted dummy at each end of both rows. The PMOS
+switches start past Cst2's right edge, so no switch lies under Cst2 and none is
+next to Msens or Mb1.
+
+The capacitors lie over the rows, on Metal5 and TopMetal1. Each is an array of
+unit cap_cmim whose bottom plates share one Metal5 sheet and whose top plates are
+strapped on TopMetal1. LVS adds parallel units by area, so an array matches its
+single schematic device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Capacitor
+     - Units
+     - Place
+   * - Cst2
+     - 6 x 6 of 19.165 um
+     - lower left, over the Gm and PMOS rows
+   * - Cb
+     - 3 x 3 of 17.2 um
+     - lower right
+   * - Cst1
+     - 2 x 2 of 18.25 um
+     - right, above Cb
+   * - CHK
+     - one unit of 18 um
+     - right, above Cst1
+   * - CHB
+     - 4 x 4 of 16 um
+     - upper left, over the switches and resistors
+   * - trim plates
+     - one unit each
+     - upper middle
+   * - CC
+     - 2 x 2 of 16.5 um
+     - upper right, over the resistors
+
+Each row has a channel of Metal3 tracks above it for sources and drains and one
+below it for gates and well ties, one track for each net, reached by Metal2 stubs.
+A net that leaves its row runs on a Metal4 spine that crosses the channels, and
+each capacitor terminal comes down on a spine of its own. The held nets (Mreg's
+gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate sg, mbg, kcg and A1's inputs)
+keep an empty slot on each side of their tracks and spines, and that slot holds a
+vss line. No spine of a held net passes under CC or the trim plates, whose bottom
+plates move. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of
+a 1 uA line, and a few fF to a net that moves in the program step is enough to show.
+
+The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
+DRC, LVS and one static row on the extracted front, and plants one layout fault
+(one half of MA1 gated from MA2's input), which LVS must catch. The models
+configuration ``signoff/balcor.toml`` names the same GDS, so every row there
+simulates the extracted front. The wire-load estimates CPG, CPN, CPC and CPB were
+removed from the sheets for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC errors
+     - 0
+     - balcor_front run
+   * - LVS
+     - match
+     - balcor_front run
+   * - Area (bounding box)
+     - 55,321 um2
+     - balcor_front run
+   * - rf with SWREF closed, tt
+     - 1.022 V
+     - front_static bench, extracted
+   * - rf, ss_cold and ff_hot
+     - 1.114 V and 0.929 V
+     - front_static bench, extracted
+   * - err_pct, code 1000, tt, mobility 3 and 30
+     - -1.19 % and +1.12 %
+     - program bench, extracted
+   * - the same on the schematic
+     - -0.78 % and +0.63 %
+     - program bench, schematic without wire loads
+   * - err_pct at ss_cold, mobility 3 and 30
+     - -0.70 % and +0.53 %
+     - program bench, extracted
+   * - err_pct at ff_hot, mobility 3 and 30
+     - -1.90 % and +1.90 %
+     - program bench, extracted
+
+The program figures come from ``signoff sim signoff/balcor.toml program --corner
+tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
+extracted core. The extracted core misses the 1 % of error_1u_typical at both
+mobilities, and meets the 2 % of error_1u at the three corners. We reran the
+high-mobility deck at tt by hand with front's extracted netlist edited, on an
+earlier drawing that read +1.45 %. With every coupling capacitor of front moved
+to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
+Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
+swings once the hold switch is open. Mreg's gate now takes the first track over
+the switches, which leaves 1.7 fF and gave +1.11 %. Merging the fingers and
+resistor pieces back into single devices brought the uncoupled run to +0.89 %,
+and a reltol of 1e-5 moves neither the schematic nor the extracted figure by more
+than 0.001 %. At low mobility the same drawing read -1.22 %, +0.27 % with the
+couplings moved to vss and +0.11 % with no wiring capacitance. There most of the
+coupling lies inside Mreg, Msens and Mb1, between their own interleaved strips
+and stubs, which no change of tracks removed.
+
+The drawing is 217 um by 255 um, larger than the 200 um by 150 um planned,
+because the channels take about two thirds of each row's height. The PMOS
+switches have no ring of their own beyond their well and its ties.
 
 Editing the sheets
 ------------------
