@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/balcor*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout sim flow check test signoff crossings clean
+.PHONY: all build netlists layout sim flow check test signoff crossings extracted clean
 
 all: build
 
@@ -44,6 +44,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 sim: build
 	signoff sim signoff/balcor.toml program --corner tt --at data_code=1000
+
+# The program and trim benches on the extracted front, outside CI
+EXTRACTED_RUN := signoff sim signoff/balcor.toml program trim -D front_layout=build/gds/front.gds \
+  --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/extracted
+
+extracted: build
+	$(EXTRACTED_RUN)
 
 # Sequencer through OpenROAD-flow-scripts; the sequencer_flow bench runs it in sign-off
 flow:
