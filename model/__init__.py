@@ -1,0 +1,1 @@
+"""Model of Balcor's programming error and noise."""

@@ -1,0 +1,147 @@
+"""Model parameters: the panel card, the line timing and what the block runs measure."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+BOLTZMANN = 1.380649e-23
+
+# Panel card and bench panel
+COX = 1.73e-4
+VT = 0.5
+LAMBDA = 0.02
+VS = 0.04
+DRIVE_W, DRIVE_L = 60e-6, 3e-6
+SCAN_W, SCAN_L = 40e-6, 4e-6
+C_PIXEL = 0.5e-12
+LINE_R, LINE_C, SECTIONS = 3e3, 6e-12, 10
+SCAN_HIGH, SCAN_LOW, SCAN_EDGE = 8.0, -2.0, 200e-9
+VCOL, VPRE = 1.8, 0.4
+
+# Held capacitors
+C_CB = 4e-12
+C_CST2 = 20e-12
+
+# Short line, from the program step's first clock (sequencer counts)
+CLOCK = 50e-9
+SLEW_END = 20 * CLOCK
+FINE_START = 50 * CLOCK
+SCAN_FALL = 70 * CLOCK
+READ_TIME = 76 * CLOCK - 5e-9
+
+LSB = 1e-9
+LEVELS = ("coarse", "settling", "fine")
+
+
+@dataclass(frozen=True)
+class GmLevel:
+    """One output level of Gm: small-signal gm, the current it saturates at, and its output conductance."""
+
+    gm: float
+    limit: float
+    output_conductance: float = 0.0
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Everything the model needs at one corner and mobility."""
+
+    mobility: float
+    icol: float
+    code: int
+    temp: float
+    gm: dict
+    r_ns: float
+    c_ns: float
+    gm_sens: float
+    a1_gain: float
+    a1_pole: float
+    gm_sink: float
+    gm_mreg: float
+    i_dac: float
+    cb_step: float
+    balance_offset: float
+    c_dataline: float = LINE_C
+    c_nc: float = LINE_C
+    cb_voltage: float = 1.75
+    density_macro: float = 0.0
+    density_panel: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+    def with_changes(self, **changes):
+        return replace(self, **changes)
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+# Panel transistors
+
+def beta(width, length, mobility):
+    """Square-law factor mu Cox W / L of a panel TFT, mobility in cm2/Vs."""
+    return mobility * 1e-4 * COX * width / length
+
+
+def effective_overdrive(vgs):
+    """The TFT card's smooth turn-on: vs ln(1 + exp((Vgs - Vt) / vs))."""
+    overdrive = vgs - VT
+    if overdrive > 0:
+        return overdrive + VS * math.log1p(math.exp(-overdrive / VS))
+    return VS * math.log1p(math.exp(overdrive / VS))
+
+
+def tft_current(beta_value, vd, vg, vs):
+    """Drain current of the card's TFT, symmetric in drain and source."""
+    veff_s = effective_overdrive(vg - vs)
+    veff_d = effective_overdrive(vg - vd)
+    return 0.5 * beta_value * (veff_s ** 2 - veff_d ** 2) * (1 + LAMBDA * abs(vd - vs))
+
+
+def pixel_gate_for(current, mobility, drain_voltage):
+    """Gate voltage at which the drive TFT carries `current`, by the square law."""
+    b = beta(DRIVE_W, DRIVE_L, mobility)
+    low, high = VT - 0.5, VT + 10.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if tft_current(b, drain_voltage, middle, 0.0) < current:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# Column ladder
+
+def bank_node_voltages(icol):
+    """Voltage of each ladder node with icol/10 in every bank, as the bench panel biases them."""
+    section = LINE_R / SECTIONS
+    bank = icol / SECTIONS
+    voltages = []
+    drop = 0.0
+    for k in range(SECTIONS):
+        drop += section * bank * (SECTIONS - k)
+        voltages.append(VCOL - drop)
+    return voltages
+
+
+def ladder_share(icol):
+    """Share of the far-end pixel's current that the banks give up, through their output conductance.
+
+    The pixel's own current drops node k by k sections' resistance, and each bank's
+    current falls by lambda I / (1 + lambda V) times that drop. The loop balances
+    net current at NC, so the pixel is programmed high by this share.
+    """
+    section = LINE_R / SECTIONS
+    bank = icol / SECTIONS
+    total = 0.0
+    for k, voltage in enumerate(bank_node_voltages(icol), 1):
+        total += LAMBDA * bank / (1 + LAMBDA * voltage) * section * k
+    return total
+
+
+def far_end_voltage(icol, ipixel=0.0):
+    return bank_node_voltages(icol)[-1] - LINE_R * ipixel
+
+# Codes below 128 open the program step at eight times their current
+BOOST_CYCLES = 40
+BOOST_FACTOR = 8

@@ -1,0 +1,109 @@
+"""The program step in time: Gm's current limit, the data line from vpre, the square-law pixel."""
+
+import math
+
+import numpy as np
+
+from model.loop import pixel_gm, scan_pole, step_error
+from model.parameters import (BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
+                              LSB, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END,
+                              VPRE, VS, VT, beta, far_end_voltage, ladder_share)
+
+STEP = 1e-9
+FINE_CODE = 128
+
+
+def overdrive(vgs):
+    """The card's smooth turn-on, on arrays."""
+    x = (vgs - VT) / VS
+    return VS * np.logaddexp(0.0, x)
+
+
+def tft(beta_value, vd, vg, vs):
+    ve_s, ve_d = overdrive(vg - vs), overdrive(vg - vd)
+    return 0.5 * beta_value * (ve_s ** 2 - ve_d ** 2) * (1 + LAMBDA * np.abs(vd - vs))
+
+
+def scan_gate(t):
+    rise = SCAN_LOW + (SCAN_HIGH - SCAN_LOW) * min(max(t / SCAN_EDGE, 0.0), 1.0)
+    fall = (SCAN_HIGH - SCAN_LOW) * min(max((t - SCAN_FALL) / SCAN_EDGE, 0.0), 1.0)
+    return rise - fall
+
+
+def level_at(t, codes):
+    """Gm's level for each code at time t: coarse below code 128, else coarse, settling, fine."""
+    high = codes >= FINE_CODE
+    if t < SLEW_END:
+        step = "coarse"
+    elif t < FINE_START:
+        step = "settling"
+    else:
+        step = "fine"
+    return np.where(high, step, "coarse")
+
+
+def dac_current(t, codes, i_dac_per_code):
+    """Codes below 128 run at eight times their current for the first 40 cycles."""
+    boosted = (codes < FINE_CODE) & (t < BOOST_CYCLES * CLOCK)
+    return np.where(boosted, BOOST_FACTOR * codes, codes) * i_dac_per_code
+
+
+def program_step(parameters, codes=None, record=False):
+    """Integrate the program step for each code and return the pixel current read when Gm lets go.
+
+    States are the data line, the pixel gate, NC, A1's output and ns, each as an
+    array over codes. NC, A1 and ns are small-signal deviations from the balanced
+    point, and Gm sees ns against where balancing left it.
+    """
+    p = parameters
+    codes = np.atleast_1d(np.asarray(p.code if codes is None else codes, dtype=float))
+    mobility = p.mobility
+    b_scan = beta(SCAN_W, SCAN_L, mobility)
+    b_pixel = beta(DRIVE_W, DRIVE_L, mobility)
+    share = ladder_share(p.icol)
+    i_per_code = p.i_dac / p.code
+    sink_step = p.gm_sink * p.cb_step
+    # A pole of ns faster than 10 integration steps is slowed to that, far above the loop's bandwidth
+    c_ns = max(p.c_ns, 10 * STEP / p.r_ns)
+    levels = {name: (level.gm, level.limit, level.output_conductance) for name, level in p.gm.items()}
+
+    dl = np.full_like(codes, VPRE)
+    gate = np.full_like(codes, VPRE)
+    nc = np.zeros_like(codes)
+    a1 = np.zeros_like(codes)
+    ns = np.full_like(codes, -p.r_ns * sink_step)
+    trace = []
+
+    def derivatives(t, state):
+        dl, gate, nc, a1, ns = state
+        names = level_at(t, codes)
+        gm = np.select([names == name for name in levels], [levels[name][0] for name in levels])
+        limit = np.select([names == name for name in levels], [levels[name][1] for name in levels])
+        g_out = np.select([names == name for name in levels], [levels[name][2] for name in levels])
+        drain = tft(b_pixel, far_end_voltage(p.icol, 0.0), gate, 0.0)
+        scan = tft(b_scan, dl, scan_gate(t), gate)
+        i_gm = limit * np.tanh(gm * ns / limit) - g_out * (dl - p.cb_voltage)
+        excess = dac_current(t, codes, i_per_code) - drain * (1 - share) - sink_step
+        i_sens = p.gm_sens * (nc + a1)
+        return np.array([
+            (i_gm - scan) / p.c_dataline,
+            scan / C_PIXEL,
+            (excess - i_sens) / p.c_nc,
+            p.a1_pole * (p.a1_gain * nc - a1),
+            (i_sens - ns / p.r_ns) / c_ns,
+        ]), drain, scan
+
+    state = np.array([dl, gate, nc, a1, ns])
+    steps = int(round(READ_TIME / STEP))
+    for k in range(steps):
+        t = k * STEP
+        k1, drain, scan = derivatives(t, state)
+        if record:
+            trace.append((t, drain + scan, state[0].copy(), state[1].copy(), state[4].copy()))
+        k2 = derivatives(t + STEP / 2, state + STEP / 2 * k1)[0]
+        k3 = derivatives(t + STEP / 2, state + STEP / 2 * k2)[0]
+        k4 = derivatives(t + STEP, state + STEP * k3)[0]
+        state = state + STEP / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    final, drain, scan = derivatives(READ_TIME, state)
+    current = drain + scan
+    return (current, trace) if record else current
