@@ -1,5 +1,7 @@
 """Model bench: block runs at the corner, the transistor line at 1 uA, and the model at the same point."""
 
+import dataclasses
+import json
 import resource
 import sys
 import time
@@ -21,7 +23,7 @@ def cpu_seconds():
 def main():
     folder = path_setting("DIR")
     header, netlist = path_setting("HEADER"), path_setting("NETLIST")
-    corner = {"vdd": setting("VDD"), "temp": setting("TEMP")}
+    corner = {"vdd": setting("VDD"), "vddl": setting("VDDL"), "temp": setting("TEMP")}
     point = dict(POINT, pixel_mu=setting("PIXEL_MU"))
     spiceinit(folder)
     idata = point["data_code"] * 1e-9
@@ -64,6 +66,10 @@ def main():
         "line_cpu_s": line_cpu,
         "model_cpu_s": model_cpu,
     }
+    record = dataclasses.asdict(parameters)
+    record["corner"] = setting("CORNER", number=False)
+    record["transistor_err_pct"] = transistor_pct
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

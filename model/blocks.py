@@ -1,12 +1,13 @@
 """Block runs at the bench's corner, and the model parameters read from them."""
 
+import dataclasses
 import math
 import re
 
 import numpy as np
 
-from model.parameters import GmLevel, Parameters, VCOL, VPRE, LINE_C
-from model.simulation import ROOT, SimulationError, figures, run, waveforms
+from model.parameters import GM_OUTPUT, GmLevel, Parameters, VCOL, VPRE
+from model.simulation import ROOT, SimulationError, figures, run, standard_cells, waveforms
 
 CORE = ROOT / "spice" / "balcor_core.spice"
 PANEL = ROOT / "benches" / "panel.spice"
@@ -17,6 +18,7 @@ NODES = {
     "reference": "xcore.xfront.rf",
     "cb": "xcore.xfront.cb",
     "a1_out": "xcore.xfront.a1o",
+    "pixel_drain": "xpanel.far",
 }
 
 # Bias nodes that the front samples in reset and holds to the end of the line, by their
@@ -27,7 +29,13 @@ REGULATE = {"pre", "cbpre", "reg", "ref", "park"}
 BALANCE = {"pre", "byp", "sense", "bal", "gm_f"}
 LEVEL_SWITCHES = {"coarse": (0, 1), "settling": (1, 0), "fine": (1, 1)}
 LEVEL_LIMIT_SWING = 0.4
+
+# Gm's output swings from vpre up, and its sink cascode leaves saturation near the bottom
+GM_OUTPUTS = (0.4, 0.5, 0.6, 0.8, 1.0, 1.4, 1.8, 2.2)
 STEP_VOLTS = 1e-3
+
+# Current into NC for the sense path's static curve, from, to, by
+SENSE_SWEEP = (-0.5e-6, 1.5e-6, 5e-9)
 
 
 # Core instance
@@ -71,9 +79,10 @@ def phase_sources(on, vdd, code=0, timed=None):
             lines += [f"vh_{name} sh_{name} 0 {source}", f"rh_{name} sh_{name} h_{name} 1k"]
     for bit in range(10):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines += [f"vh_bits{bit} sh_bits{bit} 0 dc {level:g}", f"rh_bits{bit} sh_bits{bit} h_bits{bit} 1k",
-                  f"vh_bits{bit}_b sh_bits{bit}_b 0 dc {vdd - level:g}",
-                  f"rh_bits{bit}_b sh_bits{bit}_b h_bits{bit}_b 1k"]
+        on = timed.get(f"bits{bit}", f"dc {level:g}")
+        off = timed.get(f"bits{bit}_b", f"dc {vdd - level:g}")
+        lines += [f"vh_bits{bit} sh_bits{bit} 0 {on}", f"rh_bits{bit} sh_bits{bit} h_bits{bit} 1k",
+                  f"vh_bits{bit}_b sh_bits{bit}_b 0 {off}", f"rh_bits{bit}_b sh_bits{bit}_b h_bits{bit}_b 1k"]
     return lines
 
 
@@ -113,26 +122,114 @@ def header_lines(title, header, netlist):
 
 # Decks
 
-def gm_deck(header, netlist, vdd, reference=0.9, output=1.8):
-    """Gm alone, fed by the bias block: a sweep of its input at each level and two output voltages."""
+def gm_deck(header, netlist, vdd, reference=0.9):
+    """Gm alone, fed by the bias block: its input swept at each level and each output voltage."""
     lines = header_lines("Model bench: Gm at each level", header, netlist)
     lines += supplies(vdd) + [
         "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
         "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_s ib_s 0 1.5", "vload_dac ib_dac vdda -1",
-        f"vref rf 0 {reference:g}", "vin gmin rf 0", f"vout gmo 0 {output:g}",
+        f"vref rf 0 {reference:g}", "vin gmin rf 0", f"vout gmo 0 dc {GM_OUTPUT:g} ac 1",
         "vlc level_c 0 0", "vlm level_m 0 0",
         "xgm gmin rf ib_gm level_c level_m gmo vdda 0 front_gm",
         ".control", "set num_threads=1", "set wr_vecnames", "unset wr_singlescale"]
     for name, (coarse_b, settling_b) in LEVEL_SWITCHES.items():
+        lines += [f"alter vlc dc = {coarse_b * vdd:g}", f"alter vlm dc = {settling_b * vdd:g}"]
+        for k, output in enumerate(GM_OUTPUTS):
+            lines += [f"alter vout dc = {output:g}", f"dc vin {-LEVEL_LIMIT_SWING:g} {LEVEL_LIMIT_SWING:g} 1m",
+                      f"wrdata gm_{name}_{k}.txt i(vout)"]
+    lines += [f"alter vout dc = {GM_OUTPUT:g}", "ac lin 1 1meg 1meg",
+              "let c_out = abs(imag(i(vout))) / (2 * pi * 1e6)", "echo \"c_out = $&c_out\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Gm's program start: balance at the fine level into Cb, two clocks open, then the coarse level
+# into the data line with the first error step. Times are from the program step's start.
+START_OPEN = 100e-9
+START_WINDOW = 300e-9
+START_LOAD = 6.5e-12
+
+
+def gm_start_deck(header, netlist, vdd, cb_voltage, step, reference=0.9):
+    """Gm's output charge at program start: what its internal nodes give beyond the static table."""
+    t0, t1 = START_OPEN, START_OPEN + START_WINDOW
+    edge = HOLD_EDGE
+    lines = header_lines("Model bench: Gm at the program step's start", header, netlist)
+    lines += supplies(vdd) + [
+        "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
+        "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_s ib_s 0 1.5", "vload_dac ib_dac vdda -1",
+        f"vref rf 0 {reference:g}", f"vin gmin rf pwl(0 0 {t0:.6g} 0 {t0 + edge:.6g} {step:.6g})",
+        f"vlc level_c 0 pwl(0 {vdd:g} {t0:.6g} {vdd:g} {t0 + edge:.6g} 0)", f"vlm level_m 0 {vdd:g}",
+        "xgm gmin rf ib_gm level_c level_m gmo vdda 0 front_gm",
+        f"vbal bal 0 pwl(0 {vdd:g} 5n {vdd:g} {5e-9 + edge:.6g} 0)", f"vcb cbh 0 {cb_voltage:.6g}",
+        "xswbal cbh bal gmo 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
+        f"vprog prog 0 pwl(0 0 {t0:.6g} 0 {t0 + edge:.6g} {vdd:g})",
+        "xswprog dl prog gmo 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1",
+        f"cline dl 0 {START_LOAD:g}", f"vdl dlh 0 {VPRE:g}", f"vpre0 pre 0 pwl(0 {vdd:g} {t0:.6g} {vdd:g} {t0 + edge:.6g} 0)",
+        "xswpre dl pre dlh 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1",
+        ".control", "set num_threads=1", f"tran 1n {t1:.6g}",
+        f"meas tran dl_start find v(dl) at={t0:.6g}", f"meas tran dl_window find v(dl) at={t1:.6g}",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def start_charge(level, step, dl_start, dl_window):
+    """Charge beyond what the static table gives over the window, integrated with the same load."""
+    voltage = dl_start
+    steps = 300
+    for _ in range(steps):
+        voltage += float(level.current(step, voltage)) * (START_WINDOW / steps) / START_LOAD
+    return START_LOAD * (dl_window - voltage)
+
+
+# Coupling onto the held reference: the input ramps slowly so that only Gm's inner nodes move rf
+COUPLING_RAMP = (100e-9, 1.1e-6)
+COUPLING_STEPS = tuple(0.01 * k for k in range(26))
+
+
+def coupling_deck(header, netlist, vdd):
+    """Gm with the trim block holding its reference on Cst1, as in the program step."""
+    start, stop = COUPLING_RAMP
+    top = COUPLING_STEPS[-1]
+    lines = header_lines("Model bench: Gm's coupling onto the held reference", header, netlist)
+    lines += supplies(vdd) + [
+        "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
+        "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_dac ib_dac vdda -1",
+        f"vref ref 0 pwl(0 {vdd:g} 50n {vdd:g} 55n 0)", f"vref_b ref_b 0 pwl(0 0 50n 0 55n {vdd:g})",
+        f"vtrm trm 0 {vdd:g}", "vtrm_b trm_b 0 0",
+        "* the sense bias's PMOS diode, which front_sense puts on ib_s",
+        "xmps0 ib_s ib_s vdda vdda sg13_hv_pmos w=4u l=2u ng=1 m=1",
+        "xtrim ib_s ref ref_b trm trm_b trim0 trim1 trim2 trim3 trim4 trim5 rf vdda 0 front_trim",
+        "* ns is driven from ground, as R_ns drives it, and starts where the reference is sampled",
+        "vmid mid 0 0", f"vin gmin mid pwl(0 0 {start:.6g} 0 {stop:.6g} {top:g})", f"vout gmo 0 {GM_OUTPUT:g}",
+        "vlc level_c 0 0", "vlm level_m 0 0",
+        "xgm gmin rf ib_gm level_c level_m gmo vdda 0 front_gm",
+        ".control", "set num_threads=1", "op", "let sampled = v(rf)", "alter vmid dc = sampled"]
+    for name, (coarse_b, settling_b) in LEVEL_SWITCHES.items():
         lines += [f"alter vlc dc = {coarse_b * vdd:g}", f"alter vlm dc = {settling_b * vdd:g}",
-                  f"alter vout dc = {output:g}",
-                  f"dc vin {-LEVEL_LIMIT_SWING:g} {LEVEL_LIMIT_SWING:g} 1m",
-                  f"wrdata gm_{name}_high.txt i(vout)",
-                  f"alter vout dc = {output - 0.3:g}",
-                  f"dc vin {-LEVEL_LIMIT_SWING:g} {LEVEL_LIMIT_SWING:g} 1m",
-                  f"wrdata gm_{name}_low.txt i(vout)"]
+                  f"tran 2n {stop:.6g}", f"meas tran {name}_rf0 find v(rf) at={start:.6g}"]
+        for k, vin in enumerate(COUPLING_STEPS):
+            time = start + (stop - start) * vin / top
+            lines.append(f"meas tran {name}_rf{k + 1} find v(rf) at={time:.6g}")
+            lines.append(f"meas tran {name}_ns{k + 1} find v(gmin) at={time:.6g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def coupling_tables(output):
+    """For each level, Gm's input (ns less rf) and how far rf has moved from where it was sampled."""
+    count = len(COUPLING_STEPS)
+    names = [f"{level}_rf0" for level in LEVEL_SWITCHES]
+    names += [f"{level}_{node}{k + 1}" for level in LEVEL_SWITCHES for node in ("rf", "ns") for k in range(count)]
+    values = figures(output, names)
+    tables = {}
+    for level in LEVEL_SWITCHES:
+        base = values[f"{level}_rf0"]
+        shift = [values[f"{level}_rf{k + 1}"] - base for k in range(count)]
+        inputs = [values[f"{level}_ns{k + 1}"] - values[f"{level}_rf{k + 1}"] for k in range(count)]
+        if not all(later > earlier for earlier, later in zip(inputs, inputs[1:])):
+            raise SimulationError(f"Gm's input does not rise steadily in the coupling run at the {level} level")
+        tables[level] = (tuple(inputs), tuple(shift))
+    return tables
 
 
 def dac_deck(header, netlist, vdd, code):
@@ -151,7 +248,7 @@ def dac_deck(header, netlist, vdd, code):
     return "\n".join(lines)
 
 
-def core_deck(header, netlist, vdd, icol, mobility, held):
+def core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac):
     """The core and panel at the balanced point: NC and ns by AC, held-gate steps, and .noise at ns."""
     pinned = [NODES["mreg_gate"], NODES["reference"], *held, NODES["cb"]]
     count = len(pinned)
@@ -159,7 +256,9 @@ def core_deck(header, netlist, vdd, icol, mobility, held):
     lines += supplies(vdd) + phase_sources(REGULATE, vdd) + [
         core_instance(),
         f"xpanel nc dl scan 0 pixel_source panel icol={icol:g} mu={mobility:g} noise=1",
-        "vpix pixel_source 0 0", "vscan scan 0 0", "iac 0 nc dc 0 ac 1",
+        "vpix pixel_source 0 0", "vscan scan 0 0", "itest 0 nc dc 0",
+        "* the pixel draws its current at the ladder's far end, so the AC test current enters there",
+        f"iac 0 {NODES['pixel_drain']} dc 0 ac 1",
         *chokes(pinned),
         "* KLU breaks .noise, and the operating points need more than 100 iterations",
         ".option sparse itl1=500",
@@ -174,6 +273,13 @@ def core_deck(header, netlist, vdd, icol, mobility, held):
         "let ns_mreg = v(ns)", "echo \"ns_mreg = $&ns_mreg\"", "setplot $balanced", "alter vpin0 dc = g0",
         "* Gm lets go of Cb, so that only the sense path is left at ns",
         f"alter vh_bal dc = 0", f"alter vh_bal_b dc = {vdd:g}",
+        "* The DAC joins NC at the code, as in the program step, and the test current takes",
+        "* its current back out, so that the sense path is seen with the DAC's load on NC.",
+        *[f"alter vh_bits{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(10)],
+        *[f"alter vh_bits{bit}_b dc = {0 if (code >> bit) & 1 else vdd:g}" for bit in range(10)],
+        f"alter itest dc = {-i_dac:.6g}",
+        f"dc itest {SENSE_SWEEP[0] - i_dac:.6g} {SENSE_SWEEP[1] - i_dac:.6g} {SENSE_SWEEP[2]:g}",
+        "wrdata sense_dc.txt v(ns)",
         "ac dec 20 10 50meg",
         f"wrdata sense_ac.txt v(ns) v(nc) v({NODES['a1_out']})",
         "noise v(ns) iac dec 10 1k 10meg", "setplot previous", "wrdata sense_noise.txt onoise_spectrum",
@@ -181,41 +287,55 @@ def core_deck(header, netlist, vdd, icol, mobility, held):
     return "\n".join(lines)
 
 
-def pwl(edges, vdd, initial):
+def pwl(edges, vdd, initial, edge=None):
     """A phase as PWL from its initial level and the times at which it toggles."""
+    edge = HOLD_EDGE if edge is None else edge
     level = vdd if initial else 0.0
     points = [f"0 {level:g}"]
     for time in edges:
         points.append(f"{time:.6g} {level:g}")
         level = vdd - level
-        points.append(f"{time + HOLD_EDGE:.6g} {level:g}")
+        points.append(f"{time + edge:.6g} {level:g}")
     return "pwl(" + " ".join(points) + ")"
 
 
 # Hold deck timing: regulate, then balance at the settling and fine levels, then the holds
 HOLD_EDGE = 5e-9
 HOLD_TIMES = {"regulate_end": 20e-9, "sense": 40e-9, "balance": 60e-9, "fine": 700e-9, "hold": 1.7e-6,
-              "trim": 1.9e-6, "stop": 2.1e-6}
+              "trim": 1.9e-6, "stop": 2.3e-6}
 
 
-def hold_deck(header, netlist, vdd, icol, mobility):
-    """From regulate through balance to the Cb hold and the trim switch-over, in time."""
+def hold_deck(header, netlist, vdd, vddl, icol, mobility, code):
+    """From regulate through balance to the Cb hold, then the trim switch-over and the DAC
+    onto NC with the pixel off, in time."""
     times = HOLD_TIMES
     toggles = {"cbpre": [times["regulate_end"]], "reg": [times["regulate_end"]], "ref": [times["regulate_end"]],
                "park": [times["sense"]], "sense": [times["sense"]], "byp": [times["sense"]],
                "bal": [times["balance"], times["hold"]], "gm_m": [times["balance"], times["fine"]],
-               "gm_f": [times["fine"]], "trim": [times["trim"]]}
+               "gm_f": [times["fine"]], "trim": [times["trim"]],
+               **{f"bits{bit}": [times["trim"]] for bit in range(10) if (code >> bit) & 1}}
     timed = {}
     for phase, edges in toggles.items():
-        initial = phase in REGULATE
+        initial = phase in REGULATE and not phase.startswith("bits")
         timed[phase] = pwl(edges, vdd, initial)
         timed[f"{phase}_b"] = pwl(edges, vdd, not initial)
     probes = (("cb_before", NODES["cb"], times["hold"] - 10e-9), ("cb_after", NODES["cb"], times["trim"] - 10e-9),
               ("ns_before", "ns", times["hold"] - 10e-9), ("rf_before", NODES["reference"], times["hold"] - 10e-9),
               ("rf_held", NODES["reference"], times["trim"] - 10e-9),
-              ("rf_trim", NODES["reference"], times["stop"] - 10e-9))
+              ("rf_trim", NODES["reference"], times["stop"] - 10e-9),
+              ("ns_held", "ns", times["trim"] - 10e-9), ("ns_dac", "ns", times["stop"] - 10e-9))
     lines = header_lines("Model bench: Cb hold step and trim switch-over", header, netlist)
-    lines += supplies(vdd) + phase_sources(REGULATE, vdd, timed=timed) + [
+    # The balance switch and its dummy inject through their own edges, so that phase pair
+    # comes through a kit buffer and a level shifter, as in the macro.
+    sources = [line for line in phase_sources(REGULATE, vdd, timed=timed)
+               if not re.match(r"[vr]h_bal(_b)? ", line)]
+    shifted = [f"vddl vddl 0 {vddl:g}",
+               f"vp_bal p_bal 0 {pwl(toggles['bal'], vddl, False, edge=1e-9)}",
+               f"vp_bal_b p_bal_b 0 {pwl(toggles['bal'], vddl, True, edge=1e-9)}",
+               "xb_bal l_bal p_bal vddl 0 sg13g2_buf_1", "xb_bal_b l_bal_b p_bal_b vddl 0 sg13g2_buf_1",
+               "xls_bal l_bal l_bal_b h_bal h_bal_b vdda 0 level_shifter"]
+    lines.append(f".include {standard_cells()}")
+    lines += supplies(vdd) + sources + shifted + [
         core_instance(),
         f"xpanel nc dl scan 0 pixel_source panel icol={icol:g} mu={mobility:g}",
         "vpix pixel_source 0 0", "vscan scan 0 0",
@@ -229,20 +349,27 @@ def hold_deck(header, netlist, vdd, icol, mobility):
 # Readings
 
 def gm_levels(folder):
+    """Each level's table, with gm at the zero crossing and the limit at full swing, both at GM_OUTPUT."""
     levels = {}
+    nominal = GM_OUTPUTS.index(GM_OUTPUT)
     for name in LEVEL_SWITCHES:
-        high = waveforms(folder / f"gm_{name}_high.txt", ["i(vout)"])
-        low = waveforms(folder / f"gm_{name}_low.txt", ["i(vout)"])
-        vin, current = high["x"], high["i(vout)"]
+        sweeps = [waveforms(folder / f"gm_{name}_{k}.txt", ["i(vout)"]) for k in range(len(GM_OUTPUTS))]
+        vin = sweeps[0]["x"]
+        if any(len(sweep["x"]) != len(vin) or not np.allclose(sweep["x"], vin) for sweep in sweeps):
+            raise SimulationError(f"Gm's sweeps at the {name} level do not share their inputs")
+        currents = [sweep["i(vout)"] for sweep in sweeps]
+        current = currents[nominal]
         zero = int(np.argmin(np.abs(current)))
         if zero < 2 or zero > len(vin) - 3:
             raise SimulationError(f"Gm at the {name} level never crosses zero within +/-{LEVEL_LIMIT_SWING} V")
         gm = (current[zero + 2] - current[zero - 2]) / (vin[zero + 2] - vin[zero - 2])
         limit = 0.5 * (abs(current[0]) + abs(current[-1]))
-        conductance = (low["i(vout)"][zero] - current[zero]) / 0.3
+        below = currents[nominal - 1]
+        conductance = (below[zero] - current[zero]) / (GM_OUTPUT - GM_OUTPUTS[nominal - 1])
         if not gm > 0 or not limit > 0:
             raise SimulationError(f"Gm at the {name} level reads gm {gm!r}, limit {limit!r}")
-        levels[name] = GmLevel(float(gm), float(limit), float(conductance))
+        levels[name] = GmLevel(float(gm), float(limit), float(conductance), tuple(float(x) for x in vin),
+                               GM_OUTPUTS, tuple(tuple(float(i) for i in row) for row in currents))
     return levels
 
 
@@ -261,12 +388,33 @@ def sense_path(folder):
     near = int(np.argmin(np.abs(freq - 1e6)))
     omega = 2 * math.pi * freq[near]
     c_nc = float(np.imag(1 / nc[near] - gm_sens * (1 - gain[near])) / omega)
-    falls = np.flatnonzero(np.abs(ns) < r_ns / math.sqrt(2))
-    if not falls.size:
-        raise SimulationError("ns never falls 3 dB within the sweep")
-    corner = 2 * math.pi * freq[falls[0]]
+    # The sense path from NC's current to ns as a second-order section, fitted where its phase
+    # passes -45 degrees: 1 - x^2 = D cos(phi) and 2 zeta x = -D sin(phi), with D = R_ns / |Z|.
+    phase = np.unwrap(np.angle(ns))
+    past = np.flatnonzero(phase < -math.pi / 4)
+    if not past.size or past[0] == 0:
+        raise SimulationError("the sense path's phase never passes -45 degrees within the sweep")
+    k = past[0]
+    ratio = r_ns / abs(ns[k])
+    x_squared = 1 - ratio * math.cos(phase[k])
+    if not x_squared > 0:
+        raise SimulationError(f"the sense path reads no second-order fit at {freq[k]:.3g} Hz")
+    x = math.sqrt(x_squared)
     return {"r_ns": r_ns, "gm_sens": gm_sens, "a1_gain": a1_gain, "a1_pole": a1_pole, "c_nc": c_nc,
-            "ns_corner": corner}
+            "sense_omega": 2 * math.pi * freq[k] / x, "sense_zeta": -ratio * math.sin(phase[k]) / (2 * x)}
+
+
+def sense_curve(folder, i_dac):
+    """ns against the current into NC beyond the DAC's, less ns at zero."""
+    data = waveforms(folder / "sense_dc.txt", ["v(ns)"])
+    current, ns = np.real(data["x"]) + i_dac, np.real(data["v(ns)"])
+    if not (current[0] < 0 < current[-1]):
+        raise SimulationError("the sense sweep does not straddle zero current")
+    rise = np.diff(ns)
+    if not (rise > 0).all():
+        raise SimulationError("ns does not rise steadily with the current into NC")
+    zero = float(np.interp(0.0, current, ns))
+    return tuple(float(x) for x in current), tuple(float(v - zero) for v in ns)
 
 
 def density_at_nc(folder, r_ns, band=(1e4, 1e6)):
@@ -284,13 +432,18 @@ def measure(folder, header, netlist, corner, point):
     held = held_biases(netlist.read_text())
     mobility, icol, code = point["pixel_mu"], point["icol"], int(point["data_code"])
 
-    run(folder, "gm", gm_deck(header, netlist, vdd), temp)
+    out = run(folder, "gm", gm_deck(header, netlist, vdd), temp)
     levels = gm_levels(folder)
+    c_gm_output = figures(out, ["c_out"])["c_out"]
+    out = run(folder, "coupling", coupling_deck(header, netlist, vdd), temp)
+    coupling = coupling_tables(out)
+    levels = {name: dataclasses.replace(level, coupling_inputs=coupling[name][0], coupling=coupling[name][1])
+              for name, level in levels.items()}
 
     out = run(folder, "dac", dac_deck(header, netlist, vdd, code), temp)
     i_dac = abs(figures(out, ["idac"])["idac"])
 
-    out = run(folder, "core", core_deck(header, netlist, vdd, icol, mobility, held), temp)
+    out = run(folder, "core", core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac), temp)
     values = figures(out, ["ns_balanced", "cb_balanced", "ns_sink", "ns_mreg"])
     sense = sense_path(folder)
     r_ns = sense["r_ns"]
@@ -299,21 +452,23 @@ def measure(folder, header, netlist, corner, point):
     if not gm_sink > 0 or not gm_mreg > 0:
         raise SimulationError(f"held-gate steps read gm_sink {gm_sink!r}, gm_mreg {gm_mreg!r}")
     density = density_at_nc(folder, r_ns)
+    sense_currents, sense_voltages = sense_curve(folder, i_dac)
 
-    out = run(folder, "hold", hold_deck(header, netlist, vdd, icol, mobility), temp)
-    hold = figures(out, ["cb_before", "cb_after", "ns_before", "rf_before", "rf_trim", "rf_held"])
+    out = run(folder, "hold", hold_deck(header, netlist, vdd, corner["vddl"], icol, mobility, code), temp)
+    hold = figures(out, ["cb_before", "cb_after", "ns_before", "rf_before", "rf_trim", "rf_held", "ns_held",
+                         "ns_dac"])
 
-    # ns pole: what the AC corner leaves once A1's loop is taken out
-    from model.loop import a1_closed_pole
-    a1_loop = a1_closed_pole(sense["gm_sens"], sense["a1_gain"], sense["a1_pole"], sense["c_nc"])
-    inverse = 1 / sense["ns_corner"] ** 2 - 1 / a1_loop ** 2
-    c_ns = math.sqrt(inverse) / r_ns if inverse > 0 else 1e-15
+    step = r_ns * i_dac
+    out = run(folder, "gm_start", gm_start_deck(header, netlist, vdd, hold["cb_after"], step), temp)
+    start = figures(out, ["dl_start", "dl_window"])
+    charge = start_charge(levels["coarse"], step, start["dl_start"], start["dl_window"])
 
     parameters = Parameters(
-        mobility=mobility, icol=icol, code=code, temp=temp, gm=levels, r_ns=r_ns, c_ns=c_ns,
+        mobility=mobility, icol=icol, code=code, temp=temp, gm=levels, r_ns=r_ns, sense_omega=sense["sense_omega"], sense_zeta=sense["sense_zeta"],
+        sense_currents=sense_currents, sense_voltages=sense_voltages,
         gm_sens=sense["gm_sens"], a1_gain=sense["a1_gain"], a1_pole=sense["a1_pole"], gm_sink=gm_sink,
         gm_mreg=gm_mreg, i_dac=i_dac, cb_step=hold["cb_after"] - hold["cb_before"],
         balance_offset=hold["ns_before"] - hold["rf_before"], c_nc=sense["c_nc"],
-        cb_voltage=hold["cb_after"], density_macro=density,
+        cb_voltage=hold["cb_after"], c_gm_output=c_gm_output, start_charge=charge, density_macro=density,
         extra={"trim_step_v": hold["rf_trim"] - hold["rf_held"], "rf_hold_v": hold["rf_held"] - hold["rf_before"]})
     return parameters

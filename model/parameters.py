@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 
 # Panel card and bench panel
@@ -29,16 +31,56 @@ SCAN_FALL = 70 * CLOCK
 READ_TIME = 76 * CLOCK - 5e-9
 
 LSB = 1e-9
+GM_OUTPUT = 1.8
 LEVELS = ("coarse", "settling", "fine")
 
 
 @dataclass(frozen=True)
 class GmLevel:
-    """One output level of Gm: small-signal gm, the current it saturates at, and its output conductance."""
+    """One output level of Gm: small-signal gm and current limit, and the output current
+    measured against input (ns less rf) at each of several output voltages."""
 
     gm: float
     limit: float
     output_conductance: float = 0.0
+    inputs: tuple = ()
+    outputs: tuple = ()
+    currents: tuple = ()
+    coupling_inputs: tuple = ()
+    coupling: tuple = ()
+
+    def reference_shift(self, vin):
+        """How far Gm's inner nodes lift the held reference at input `vin`, odd in vin."""
+        if not self.coupling:
+            return np.zeros_like(np.asarray(vin, dtype=float))
+        magnitude = np.interp(np.abs(vin), self.coupling_inputs, self.coupling)
+        return np.sign(vin) * magnitude
+
+    def current(self, vin, vout):
+        """Output current, interpolated in the measured table, or else a tanh of gm and limit."""
+        vin = np.asarray(vin, dtype=float)
+        if not self.inputs:
+            return self.limit * np.tanh(self.gm * vin / self.limit) - self.output_conductance * (vout - GM_OUTPUT)
+        curves = np.array([np.interp(vin, self.inputs, row) for row in self.currents])
+        outputs = np.asarray(self.outputs)
+        vout = np.clip(np.broadcast_to(np.asarray(vout, dtype=float), vin.shape), outputs[0], outputs[-1])
+        upper = np.clip(np.searchsorted(outputs, vout), 1, len(outputs) - 1)
+        weight = (vout - outputs[upper - 1]) / (outputs[upper] - outputs[upper - 1])
+        columns = np.arange(vin.size).reshape(vin.shape)
+        low = curves[upper - 1, columns] if vin.ndim else curves[upper - 1]
+        high = curves[upper, columns] if vin.ndim else curves[upper]
+        return (1 - weight) * low + weight * high
+
+    def balanced_input(self, output_voltage):
+        """The input at which the output current is zero with the output at `output_voltage`."""
+        low, high = -0.1, 0.1
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if float(self.current(middle, output_voltage)) < 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
 
 @dataclass(frozen=True)
@@ -51,7 +93,8 @@ class Parameters:
     temp: float
     gm: dict
     r_ns: float
-    c_ns: float
+    sense_omega: float
+    sense_zeta: float
     gm_sens: float
     a1_gain: float
     a1_pole: float
@@ -63,12 +106,22 @@ class Parameters:
     c_dataline: float = LINE_C
     c_nc: float = LINE_C
     cb_voltage: float = 1.75
+    c_gm_output: float = 0.0
+    start_charge: float = 0.0
+    sense_currents: tuple = ()
+    sense_voltages: tuple = ()
     density_macro: float = 0.0
     density_panel: float = 0.0
     extra: dict = field(default_factory=dict)
 
     def with_changes(self, **changes):
         return replace(self, **changes)
+
+    def sense_static(self, excess):
+        """ns for an excess current into NC: the measured curve, or R_ns where there is none."""
+        if self.sense_currents:
+            return np.interp(excess, self.sense_currents, self.sense_voltages)
+        return self.r_ns * np.asarray(excess)
 
     @property
     def kelvin(self):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model.loop import pixel_gm, scan_pole, step_error
-from model.parameters import (BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
+from model.parameters import (LINE_R, BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
                               LSB, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END,
                               VPRE, VS, VT, beta, far_end_voltage, ladder_share)
 
@@ -51,9 +51,9 @@ def dac_current(t, codes, i_dac_per_code):
 def program_step(parameters, codes=None, record=False):
     """Integrate the program step for each code and return the pixel current read when Gm lets go.
 
-    States are the data line, the pixel gate, NC, A1's output and ns, each as an
-    array over codes. NC, A1 and ns are small-signal deviations from the balanced
-    point, and Gm sees ns against where balancing left it.
+    States are the data line, the pixel gate, ns and its slope, each as an array over
+    codes. ns is the deviation from where balancing left it, reached from NC's excess
+    current through A1, Msens and R_ns as a second-order section.
     """
     p = parameters
     codes = np.atleast_1d(np.asarray(p.code if codes is None else codes, dtype=float))
@@ -63,43 +63,48 @@ def program_step(parameters, codes=None, record=False):
     share = ladder_share(p.icol)
     i_per_code = p.i_dac / p.code
     sink_step = p.gm_sink * p.cb_step
-    # A pole of ns faster than 10 integration steps is slowed to that, far above the loop's bandwidth
-    c_ns = max(p.c_ns, 10 * STEP / p.r_ns)
-    levels = {name: (level.gm, level.limit, level.output_conductance) for name, level in p.gm.items()}
+    offset = p.gm["fine"].balanced_input(p.cb_voltage)
+    c_line = p.c_dataline + p.c_gm_output
 
-    dl = np.full_like(codes, VPRE)
+    # Gm's output held Cb's voltage until the balance switch opened, and shares that charge
+    # with the data line when the program switch closes. Its inner nodes add the start charge.
+    start = (p.c_dataline * VPRE + p.c_gm_output * p.cb_voltage + p.start_charge) / c_line
+    dl = np.full_like(codes, start)
     gate = np.full_like(codes, VPRE)
-    nc = np.zeros_like(codes)
-    a1 = np.zeros_like(codes)
-    ns = np.full_like(codes, -p.r_ns * sink_step)
+    ns = np.full_like(codes, float(p.sense_static(-sink_step)))
+    slope = np.zeros_like(codes)
     trace = []
 
     def derivatives(t, state):
-        dl, gate, nc, a1, ns = state
+        dl, gate, ns, slope = state
         names = level_at(t, codes)
-        gm = np.select([names == name for name in levels], [levels[name][0] for name in levels])
-        limit = np.select([names == name for name in levels], [levels[name][1] for name in levels])
-        g_out = np.select([names == name for name in levels], [levels[name][2] for name in levels])
+        i_gm = np.zeros_like(codes)
+        for name, level in p.gm.items():
+            chosen = names == name
+            if chosen.any():
+                seen = ns - level.reference_shift(ns)
+                i_gm = np.where(chosen, level.current(seen + offset, dl), i_gm)
+
+        # The line charges along its length, so its far end lags the near end by I R / 2
+        far_end = dl - i_gm * LINE_R / 2
         drain = tft(b_pixel, far_end_voltage(p.icol, 0.0), gate, 0.0)
-        scan = tft(b_scan, dl, scan_gate(t), gate)
-        i_gm = limit * np.tanh(gm * ns / limit) - g_out * (dl - p.cb_voltage)
+        scan = tft(b_scan, far_end, scan_gate(t), gate)
         excess = dac_current(t, codes, i_per_code) - drain * (1 - share) - sink_step
-        i_sens = p.gm_sens * (nc + a1)
+        w, z = p.sense_omega, p.sense_zeta
         return np.array([
-            (i_gm - scan) / p.c_dataline,
+            (i_gm - scan) / c_line,
             scan / C_PIXEL,
-            (excess - i_sens) / p.c_nc,
-            p.a1_pole * (p.a1_gain * nc - a1),
-            (i_sens - ns / p.r_ns) / c_ns,
+            slope,
+            w * w * (p.sense_static(excess) - ns) - 2 * z * w * slope,
         ]), drain, scan
 
-    state = np.array([dl, gate, nc, a1, ns])
+    state = np.array([dl, gate, ns, slope])
     steps = int(round(READ_TIME / STEP))
     for k in range(steps):
         t = k * STEP
         k1, drain, scan = derivatives(t, state)
         if record:
-            trace.append((t, drain + scan, state[0].copy(), state[1].copy(), state[4].copy()))
+            trace.append((t, drain + scan, state[0].copy(), state[1].copy(), state[2].copy()))
         k2 = derivatives(t + STEP / 2, state + STEP / 2 * k1)[0]
         k3 = derivatives(t + STEP / 2, state + STEP / 2 * k2)[0]
         k4 = derivatives(t + STEP, state + STEP * k3)[0]

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from model import loop, noise, parameters
-from model.blocks import gm_levels
+from model.blocks import GM_OUTPUTS, gm_levels
+from model.parameters import GM_OUTPUT
 from model.parameters import GmLevel, Parameters
 from balcor.measure import MeasurementError
 from model.simulation import SimulationError, check_log, figures
@@ -87,9 +88,9 @@ def test_noise_bandwidth_of_a_first_order_loop():
 def typical(**changes):
     levels = {name: GmLevel(gm, 4.2e-6, 1e-9) for name, gm in (("coarse", 66e-6), ("settling", 50e-6),
                                                                  ("fine", 22e-6))}
-    values = dict(mobility=30.0, icol=183e-6, code=1000, temp=27.0, gm=levels, r_ns=160e3, c_ns=0.2e-12,
-                  gm_sens=340e-6, a1_gain=3e4, a1_pole=900.0, gm_sink=5e-6, gm_mreg=300e-6, i_dac=1e-6,
-                  cb_step=0.0, balance_offset=0.0, c_nc=8e-12, cb_voltage=1.76)
+    values = dict(mobility=30.0, icol=183e-6, code=1000, temp=27.0, gm=levels, r_ns=160e3, sense_omega=3e7,
+                  sense_zeta=0.75, gm_sens=340e-6, a1_gain=3e4, a1_pole=900.0, gm_sink=5e-6, gm_mreg=300e-6,
+                  i_dac=1e-6, cb_step=0.0, balance_offset=0.0, c_nc=8e-12, cb_voltage=1.76)
     values.update(changes)
     return Parameters(**values)
 
@@ -122,18 +123,20 @@ def test_half_the_fine_gm_settles_later_at_low_mobility():
 
 def test_gm_levels_read_a_known_sweep(tmp_path):
     for name in ("coarse", "settling", "fine"):
-        for side in ("high", "low"):
-            shutil.copy(CASES / f"model_gm_{side}.txt", tmp_path / f"gm_{name}_{side}.txt")
+        for k, output in enumerate(GM_OUTPUTS):
+            side = "low" if output < GM_OUTPUT else "high"
+            shutil.copy(CASES / f"model_gm_{side}.txt", tmp_path / f"gm_{name}_{k}.txt")
     levels = gm_levels(tmp_path)
     assert levels["fine"].gm == pytest.approx(20e-6, rel=1e-3)
     assert levels["fine"].limit == pytest.approx(4e-6 * math.tanh(2.0), rel=1e-3)
-    assert levels["fine"].output_conductance == pytest.approx(1e-9, rel=1e-3)
+    assert levels["fine"].output_conductance == pytest.approx(0.3e-9 / (GM_OUTPUT - 1.4), rel=1e-3)
+    assert float(levels["fine"].current(0.05, 1.8)) == pytest.approx(4e-6 * math.tanh(0.25), rel=1e-3)
 
 
 def test_gm_levels_refuse_a_garbled_sweep(tmp_path):
     for name in ("coarse", "settling", "fine"):
-        for side in ("high", "low"):
-            shutil.copy(CASES / "model_gm_garbled.txt", tmp_path / f"gm_{name}_{side}.txt")
+        for k in range(len(GM_OUTPUTS)):
+            shutil.copy(CASES / "model_gm_garbled.txt", tmp_path / f"gm_{name}_{k}.txt")
     with pytest.raises(MeasurementError):
         gm_levels(tmp_path)
 
