@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/balcor*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists sim flow check test signoff crossings clean
+.PHONY: all build netlists sim flow check test signoff crossings model-sweep model-noise clean
 
 all: build
 
@@ -65,6 +65,22 @@ crossings: build $(CROSSING_DECKS)
 	@status=0; $(CROSSINGS_RUN) || status=$$?; \
 	$(PYTHON) scripts/crossings_table.py --run $(CROSSINGS_OUT) --config $(CROSSINGS) \
 	  --command "$(CROSSINGS_RUN)" --out doc/crossings.rst && exit $$status
+
+# The model over the DAC range, the mobility spread and Icol, outside CI. One model bench run
+# at the three corners (two cores, about 15 CPU-minutes) gives the parameters for both pages.
+MODEL_RUN := build/model/run
+MODEL_SIM := signoff sim signoff/balcor.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RUN)
+
+$(MODEL_RUN)/done: | build
+	rm -rf $(MODEL_RUN)
+	$(MODEL_SIM)
+	touch $@
+
+model-sweep: $(MODEL_RUN)/done
+	$(PYTHON) -m model.sweep error --run $(MODEL_RUN) --out doc --command "make model-sweep ($(MODEL_SIM))"
+
+model-noise: $(MODEL_RUN)/done
+	$(PYTHON) -m model.sweep noise --run $(MODEL_RUN) --out doc --command "make model-noise ($(MODEL_SIM))"
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ import time
 from model import blocks, loop, noise
 from model.line import transistor_line
 from model.simulation import SimulationError, path_setting, setting, spiceinit
+from model.parameters import C_PIXEL, far_end_voltage, pixel_gate_for
 from model.transient import program_step
 from balcor.measure import MeasurementError
 
@@ -44,8 +45,9 @@ def main():
     current = float(program_step(parameters)[0])
     model_pct = 100 * (current - idata) / idata
     terms = noise.samples(parameters, current)
+    gate = pixel_gate_for(current, parameters.mobility, far_end_voltage(parameters.icol, current))
     summary = loop.summary(parameters.gm["fine"].gm, current, parameters.mobility, parameters.r_ns,
-                           parameters.c_dataline + 0.5e-12, parameters.gm_sens, parameters.a1_gain, parameters.c_nc)
+                           parameters.c_dataline + C_PIXEL, parameters.sense_omega, parameters.sense_zeta, gate)
     model_cpu = max(cpu_seconds() - start, time.process_time() - wall)
 
     figures = {
@@ -54,6 +56,7 @@ def main():
         "transistor_err_pct": transistor_pct,
         "model_noise_na": terms["total"] * 1e9,
         "model_panel_noise_na": terms["panel"] * 1e9,
+        "omega_beta_mrad_s": summary["omega_beta"] * 1e-6,
         "omega0_mrad_s": summary["omega0"] * 1e-6,
         "zeta": summary["zeta"],
         "gm_fine_us": parameters.gm["fine"].gm * 1e6,

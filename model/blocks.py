@@ -181,15 +181,17 @@ def start_charge(level, step, dl_start, dl_window):
     return START_LOAD * (dl_window - voltage)
 
 
-# Coupling onto the held reference: the input ramps slowly so that only Gm's inner nodes move rf
-COUPLING_RAMP = (100e-9, 1.1e-6)
-COUPLING_STEPS = tuple(0.01 * k for k in range(26))
+# Gm's input ramps up to COUPLING_TOP, then down again slowly, as the program step's error falls.
+# On the way down we read how far Gm's inner nodes lift the held reference, and the current that
+# their charge adds to the output beyond the static table, which is the swing's transcapacitance.
+COUPLING_TIMES = (100e-9, 1.1e-6, 1.3e-6, 3.3e-6)
+COUPLING_TOP = 0.25
+COUPLING_STEPS = tuple(0.01 * k for k in range(1, 23))
 
 
 def coupling_deck(header, netlist, vdd):
     """Gm with the trim block holding its reference on Cst1, as in the program step."""
-    start, stop = COUPLING_RAMP
-    top = COUPLING_STEPS[-1]
+    rise, top, fall, stop = COUPLING_TIMES
     lines = header_lines("Model bench: Gm's coupling onto the held reference", header, netlist)
     lines += supplies(vdd) + [
         "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
@@ -200,35 +202,38 @@ def coupling_deck(header, netlist, vdd):
         "xmps0 ib_s ib_s vdda vdda sg13_hv_pmos w=4u l=2u ng=1 m=1",
         "xtrim ib_s ref ref_b trm trm_b trim0 trim1 trim2 trim3 trim4 trim5 rf vdda 0 front_trim",
         "* ns is driven from ground, as R_ns drives it, and starts where the reference is sampled",
-        "vmid mid 0 0", f"vin gmin mid pwl(0 0 {start:.6g} 0 {stop:.6g} {top:g})", f"vout gmo 0 {GM_OUTPUT:g}",
-        "vlc level_c 0 0", "vlm level_m 0 0",
+        "vmid mid 0 0",
+        f"vin gmin mid pwl(0 0 {rise:.6g} 0 {top:.6g} {COUPLING_TOP:g} {fall:.6g} {COUPLING_TOP:g} {stop:.6g} 0)",
+        f"vout gmo 0 {GM_OUTPUT:g}", "vlc level_c 0 0", "vlm level_m 0 0",
         "xgm gmin rf ib_gm level_c level_m gmo vdda 0 front_gm",
-        ".control", "set num_threads=1", "op", "let sampled = v(rf)", "alter vmid dc = sampled"]
+        ".control", "set num_threads=1", "set wr_vecnames", "unset wr_singlescale",
+        "op", "let sampled = v(rf)", "alter vmid dc = sampled"]
     for name, (coarse_b, settling_b) in LEVEL_SWITCHES.items():
         lines += [f"alter vlc dc = {coarse_b * vdd:g}", f"alter vlm dc = {settling_b * vdd:g}",
-                  f"tran 2n {stop:.6g}", f"meas tran {name}_rf0 find v(rf) at={start:.6g}"]
-        for k, vin in enumerate(COUPLING_STEPS):
-            time = start + (stop - start) * vin / top
-            lines.append(f"meas tran {name}_rf{k + 1} find v(rf) at={time:.6g}")
-            lines.append(f"meas tran {name}_ns{k + 1} find v(gmin) at={time:.6g}")
+                  f"tran 2n {stop:.6g}", f"wrdata coupling_{name}.txt v(gmin) v(rf) i(vout)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def coupling_tables(output):
-    """For each level, Gm's input (ns less rf) and how far rf has moved from where it was sampled."""
-    count = len(COUPLING_STEPS)
-    names = [f"{level}_rf0" for level in LEVEL_SWITCHES]
-    names += [f"{level}_{node}{k + 1}" for level in LEVEL_SWITCHES for node in ("rf", "ns") for k in range(count)]
-    values = figures(output, names)
+def coupling_tables(folder, levels):
+    """For each level: inputs, the reference's lift, and the transcapacitance, all on the way down."""
+    rise, top, fall, stop = COUPLING_TIMES
+    rate = COUPLING_TOP / (stop - fall)
     tables = {}
-    for level in LEVEL_SWITCHES:
-        base = values[f"{level}_rf0"]
-        shift = [values[f"{level}_rf{k + 1}"] - base for k in range(count)]
-        inputs = [values[f"{level}_ns{k + 1}"] - values[f"{level}_rf{k + 1}"] for k in range(count)]
-        if not all(later > earlier for earlier, later in zip(inputs, inputs[1:])):
-            raise SimulationError(f"Gm's input does not rise steadily in the coupling run at the {level} level")
-        tables[level] = (tuple(inputs), tuple(shift))
+    for name, level in levels.items():
+        data = waveforms(folder / f"coupling_{name}.txt", ["v(gmin)", "v(rf)", "i(vout)"])
+        time = data["x"]
+        base = float(np.interp(rise, time, data["v(rf)"]))
+        down = (time > fall + 50e-9) & (time < stop - 20e-9)
+        inputs = data["v(gmin)"][down] - data["v(rf)"][down]
+        lift = data["v(rf)"][down] - base
+        extra = data["i(vout)"][down] - np.array([float(level.current(x, GM_OUTPUT)) for x in inputs])
+        order = np.argsort(inputs)
+        inputs, lift, extra = inputs[order], lift[order], extra[order]
+        if inputs[0] > COUPLING_STEPS[0] or inputs[-1] < COUPLING_STEPS[-1]:
+            raise SimulationError(f"Gm's input in the coupling run at the {name} level does not cover the table")
+        tables[name] = (COUPLING_STEPS, tuple(float(np.interp(x, inputs, lift)) for x in COUPLING_STEPS),
+                        tuple(float(np.interp(x, inputs, extra)) / rate for x in COUPLING_STEPS))
     return tables
 
 
@@ -435,9 +440,10 @@ def measure(folder, header, netlist, corner, point):
     out = run(folder, "gm", gm_deck(header, netlist, vdd), temp)
     levels = gm_levels(folder)
     c_gm_output = figures(out, ["c_out"])["c_out"]
-    out = run(folder, "coupling", coupling_deck(header, netlist, vdd), temp)
-    coupling = coupling_tables(out)
-    levels = {name: dataclasses.replace(level, coupling_inputs=coupling[name][0], coupling=coupling[name][1])
+    run(folder, "coupling", coupling_deck(header, netlist, vdd), temp)
+    coupling = coupling_tables(folder, levels)
+    levels = {name: dataclasses.replace(level, coupling_inputs=coupling[name][0], coupling=coupling[name][1],
+                                        transcapacitance=coupling[name][2])
               for name, level in levels.items()}
 
     out = run(folder, "dac", dac_deck(header, netlist, vdd, code), temp)

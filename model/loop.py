@@ -82,10 +82,27 @@ def a1_closed_pole(gm_sens, a1_gain, a1_pole, c_nc):
     return float(min(abs(root.real) for root in roots))
 
 
-def summary(gm, current, mobility, r_ns, c_n, gm_sens, a1_gain, c_nc):
-    """omega0, zeta and the poles of the thesis's loop at the programmed point."""
+def dominant_pair(roots):
+    """omega0 and zeta of the two slowest roots, as a second-order section."""
+    slow = sorted(roots, key=lambda root: abs(root))[:2]
+    product = abs(slow[0] * slow[1])
+    total = -(slow[0] + slow[1]).real
+    w0 = math.sqrt(product)
+    return w0, total / (2 * w0)
+
+
+def summary(gm, current, mobility, r_ns, c_n, sense_omega, sense_zeta, gate_voltage):
+    """omega_beta, and omega0, zeta and the poles of the closed programming loop at the programmed point.
+
+    The loop is Gm's integrator on the data line, the scan TFT pole, and the sense path from NC to ns
+    as its fitted second-order section: s (s^2 + 2 zeta_s w_s s + w_s^2)(1 + s / p_scan) + w_beta w_s^2.
+    """
     wb = omega_beta(gm, pixel_gm(current, mobility), r_ns, c_n)
-    ga = g_alpha(gm_sens, a1_gain)
-    w0 = omega0(wb, ga, c_nc)
-    z = zeta(wb, ga, c_nc)
-    return {"omega_beta": wb, "omega0": w0, "zeta": z, "poles": poles(w0, z)}
+    pole = scan_pole(gate_voltage, mobility)
+    ws, zs = sense_omega, sense_zeta
+    sense = np.array([1.0, 2 * zs * ws, ws * ws])
+    open_loop = np.polymul(np.polymul([1.0, 0.0], sense), [1 / pole, 1.0])
+    closed = np.polyadd(open_loop, [wb * ws * ws])
+    roots = np.roots(closed)
+    w0, z = dominant_pair(roots)
+    return {"omega_beta": wb, "omega0": w0, "zeta": z, "poles": tuple(roots)}

@@ -48,12 +48,19 @@ class GmLevel:
     currents: tuple = ()
     coupling_inputs: tuple = ()
     coupling: tuple = ()
+    transcapacitance: tuple = ()
+
+    def swing_charge(self, vin, rate):
+        """Output current that the inner nodes give while the input moves at `rate` (V/s)."""
+        if not self.transcapacitance:
+            return np.zeros_like(np.asarray(vin, dtype=float))
+        return -np.interp(np.abs(vin), self.coupling_inputs, self.transcapacitance) * rate
 
     def reference_shift(self, vin):
         """How far Gm's inner nodes lift the held reference at input `vin`, odd in vin."""
         if not self.coupling:
             return np.zeros_like(np.asarray(vin, dtype=float))
-        magnitude = np.interp(np.abs(vin), self.coupling_inputs, self.coupling)
+        magnitude = np.interp(np.abs(vin), (0.0, *self.coupling_inputs), (0.0, *self.coupling))
         return np.sign(vin) * magnitude
 
     def current(self, vin, vout):

@@ -83,7 +83,8 @@ def program_step(parameters, codes=None, record=False):
             chosen = names == name
             if chosen.any():
                 seen = ns - level.reference_shift(ns)
-                i_gm = np.where(chosen, level.current(seen + offset, dl), i_gm)
+                swing = level.swing_charge(seen, slope)
+                i_gm = np.where(chosen, level.current(seen + offset, dl) + swing, i_gm)
 
         # The line charges along its length, so its far end lags the near end by I R / 2
         far_end = dl - i_gm * LINE_R / 2
