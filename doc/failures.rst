@@ -273,3 +273,19 @@ Internal net names lost in the redrawn leaves
   compared device by device with the old one and its bench gives the same
   figures, so the names were left as xschem writes them. A net that a bench
   must probe is drawn with lab_wire, as on front's top sheet.
+
+Low-mobility line still settling when the scan falls
+  The 1 uA line at 3 cm2/Vs was thought to end on a static shortfall. The model
+  bench's waveforms show that ns is still 2.1 mV (tt) to 3.5 mV (ff_hot) above
+  the reference when the scan falls, 13 to 24 nA of pixel current short, and
+  falling with a time constant near 1 us. The sequencer sends every code from
+  128 up to Gm's fine level for the last 1 us, and at low mobility the loop is
+  then too slow. No fix yet. The comparator's choice of level, once the macro
+  uses it, keeps a large-overdrive pixel at the settling level.
+
+Cb hold step four times larger through the level shifters
+  With the balance switch driven by ideal 5 ns edges, the Cb hold step is
+  0.05 mV. Through the kit buffer and the level shifter, as in the macro, the
+  switch and its dummy no longer move together and the step is 0.30 to 0.50 mV,
+  1.4 to 2.6 nA through the sink. The model bench now drives that switch pair
+  through a buffer and a level shifter.

@@ -109,6 +109,7 @@ by bench (the trim and noise command benches print their own `cpu_s`):
 | `make build` | Netlists the xschem leaf cells, compiles the TFT model with OpenVAF and the sequencer with Icarus, all into `build/` |
 | `make sim` | Builds what it needs and runs one whole-circuit line at typical, printing the programmed current and error at both mobilities |
 | `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make model-sweep`, `make model-noise` | Run the model bench at the three corners (two cores, about 12 CPU-minutes), then sweep the model over codes 1 to 1023 and the mobility spread, or the noise over Icol 0 to 183 uA, into `doc/model.rst` (outside CI; matplotlib draws the plots) |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the corner ranges (`crossings/balcor_crossings.toml`, outside CI, two cores, about 15 CPU-minutes) and writes `doc/crossings.rst` |
 
 The project needs the `signoff` command, which judges every row of the
@@ -129,6 +130,7 @@ KLayout) for the sequencer's place and route, and the IHP SG13G2 kit under
 | `models/` | The panel's TFT in Verilog-A |
 | `benches/` | ngspice decks and command benches, and the panel |
 | `balcor/` | Python measurements and the trim search |
+| `model/` | The Python model of the programming error and noise, its block runs and its command bench |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, which CI does not run |
 | `doc/` | Design notes (sequencer, front, comparator), the review table, the design failures and the results at the crossings |
