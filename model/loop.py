@@ -75,13 +75,6 @@ def scan_pole(gate_voltage, mobility):
     return 1 / (scan_resistance(gate_voltage, mobility) * C_PIXEL)
 
 
-def a1_closed_pole(gm_sens, a1_gain, a1_pole, c_nc):
-    """Slower pole of the A1 loop at NC: C_nc s^2 + gm s + gm A0 wp, A1 one-pole with gain A0."""
-    coefficients = [c_nc, gm_sens * (1 + c_nc * a1_pole / gm_sens), gm_sens * (a1_gain + 1) * a1_pole]
-    roots = np.roots(coefficients)
-    return float(min(abs(root.real) for root in roots))
-
-
 def dominant_pair(roots):
     """omega0 and zeta of the two slowest roots, as a second-order section."""
     slow = sorted(roots, key=lambda root: abs(root))[:2]

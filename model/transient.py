@@ -1,12 +1,9 @@
 """The program step in time: Gm's current limit, the data line from vpre, the square-law pixel."""
 
-import math
-
 import numpy as np
 
-from model.loop import pixel_gm, scan_pole, step_error
-from model.parameters import (LINE_R, BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
-                              LSB, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END,
+from model.parameters import (BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
+                              LINE_R, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END,
                               VPRE, VS, VT, beta, far_end_voltage, ladder_share)
 
 STEP = 1e-9
