@@ -274,6 +274,56 @@ Internal net names lost in the redrawn leaves
   figures, so the names were left as xschem writes them. A net that a bench
   must probe is drawn with lab_wire, as on front's top sheet.
 
+Park replica followed the offsets of Reg and A1
+  With Msens parked on a replica voltage, the parked current was gm_sens times
+  the offsets of Reg and A1, several uA across the mismatch samples, beyond the
+  sink's +/-2 uA, and 11 of 12 samples of the trim bench could not be read.
+  Msens is now parked as a diode (SWDIO) and A1, cut from its gate by SWSER,
+  follows the gate. The trim bench prints the parked current less the balanced
+  one: -0.14 to +0.14 uA over the 12 samples at tt, and all 12 are read.
+
+Noise of Mb1's bias chain in both samples
+  Mb1's gate came straight from MB0's diode, whose noise reached NS in the
+  balance and the program sample, 12.5 to 17 nA in all. Mb1's gate and the
+  sink cascode's gate are now sampled in cbpre and held to the end of the line,
+  and RB is 15 kOhm. The noise bench gives 4.6 to 6.3 nA at tt, now led by
+  Mreg's degeneration and flicker noise and the panel's banks.
+
+Held Mb1 gate coupled the data line's swing
+  With a 2 pF hold on Mb1's gate, a low-mobility pixel at ff_hot programmed
+  -2.26 % (program bench, code 1000), against about 0 with the gate unheld:
+  Cgd of Mb1 couples the move of NS in the program step into the held gate.
+  Holding it on 3.1 pF gave -1.87 % and on 6.1 pF (CHB, 64 um square) -1.71 %,
+  within the +/-2 % row but not the 1.5 % margin we aimed for. A cascode on Mb1
+  would remove the coupling but has no headroom at NS.
+
+Shunt conductance drained the holds in the transient benches
+  The program, column and power benches put 1 pS from every node to ground
+  (rshunt) so that the operating point would converge. Over a 16 us line this
+  drained Cst2 and Mb1's held gate by about 10 uV, which is 2 nA of pixel
+  current: the program bench gave 12.45 nA at code 10 where the trim bench,
+  which has no shunt, implied about 10.6 nA, and the column bench missed
+  function at tt. Without any shunt the line gives 9.85 nA, but the operating
+  point at ss_cold fails. The transient benches now use 0.1 pS (rshunt=1e13),
+  which converges there in the same CPU and drains a tenth as much; 0.01 pS
+  also converged but took three times the CPU.
+Programming error of -6 % on the first extracted core
+  The first drawing of front ran every net on Metal3 tracks at 0.8 um pitch and
+  Metal4 spines at the same pitch, with no regard to what lay beside them. On the
+  extracted core the program bench read -6.1 % at low mobility and +1.7 % at
+  high mobility (tt, code 1000, Icol 183 uA), against -1.0 % and +0.5 % for the
+  schematic without its wire loads. With every coupling capacitor of front moved
+  to vss the same run read 0.0 %, and keeping only the couplings of Mreg's gate
+  and Cst2's plate brought back -6.6 %. Mreg's gm is near 0.4 mS, so 25 uV on
+  the held gate is already 1 % of a 1 uA line, and a few fF to a moving net is
+  enough. The held nets now keep an empty slot on each side of their tracks and
+  spines, filled with a vss line, and the trim plates share one spine. The same
+  bench then read -1.4 % and +1.4 %. Of what was left, the 2.7 fF between the
+  gate and rego mattered most, because rego swings once the hold switch opens,
+  so the gate now takes the first track over the switches. The bench then read
+  -1.2 % and +1.1 %, and still does after CC was moved so that no held net's
+  spine passes under its moving bottom plate. That is outside error_1u_typical,
+  and it is listed as pending.
 Low-mobility line still settling when the scan falls
   The 1 uA line at 3 cm2/Vs was thought to end on a static shortfall. The model
   bench's waveforms show that ns is still 2.1 mV (tt) to 3.5 mV (ff_hot) above

@@ -21,8 +21,8 @@ Top sheet
    :alt: front top sheet
 
 The port list on the left is in the order of the subcircuit. The upper row is the
-column path. A1 drives Msens's gate through ``a1o``, and the park replica in the
-sense sheet hands ``vpark`` back to A1. The lower row is the loop that balances
+column path. A1 drives Msens's gate ``sg`` through ``a1o`` and a series switch in
+the sense sheet, and while Msens is parked as a diode A1 follows ``sg``. The lower row is the loop that balances
 and programs. The trim sheet makes ``rf`` on Cst1, Gm compares ``gmin`` with it,
 and its output ``gmo`` is steered by the switches drawn on the top sheet. The
 balance pair (SWBALN and SWBALP on bal and bal_b) puts Gm onto Cb, the program
@@ -30,7 +30,8 @@ pair (SWPGN and SWPGP on prog and prog_b) puts it onto the data line, and SWPRE
 precharges the data line to vpre. Each switch has its half-size dummy beside it.
 
 The nets between sheets are drawn on the top sheet, so each keeps the path
-``xfront.NAME``. The benches probe three of them, ``cb``, ``g`` and ``rf``.
+``xfront.NAME``. The benches probe ``cb``, ``g`` and ``rf``, and hold ``mbg`` and
+``kcg`` in their AC and noise runs, where no reset samples them.
 
 .. list-table::
    :header-rows: 1
@@ -48,14 +49,18 @@ The nets between sheets are drawn on the top sheet, so each keeps the path
      - Gm and the balance and program switches
    * - ``a1o``
      - A1's output and Msens's gate
-   * - ``vpark``
-     - the park replica and A1
+   * - ``sg``
+     - Msens's gate and A1's park input
+   * - ``mbg``
+     - Mb1's held gate, brought out of the sense sheet for the benches
+   * - ``kcg``
+     - the sink cascode's held gate, brought out for the benches
 
 A device inside a sub-sheet is named through its instance, for example
 ``xfront.xsense.xrs`` for Mreg's degeneration or ``xfront.xgm.xmg1`` for Gm's
-input device. The ports park_b, gm_c, gm_m, gm_f and gm_f_b reach no device. The
-level switches are PMOS and use only gm_c_b and gm_m_b, the fine level is the one
-with both of them open, and the park switches are NMOS only.
+input device. The ports gm_c, gm_m, gm_f and gm_f_b reach no device. The level
+switches are PMOS and use only gm_c_b and gm_m_b, and the fine level is the one
+with both of them open.
 
 .. list-table::
    :header-rows: 1
@@ -69,13 +74,13 @@ with both of them open, and the park switches are NMOS only.
      - A1 with its input switches and bias mirror
    * - ``front_sense``
      - ``xsense``
-     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens, Mb1 and its bias, R_ns, park replica, wire loads of NC, NS and the gate
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns
    * - ``front_gm``
      - ``xgm``
      - Gm, the two switches that set its three levels, and its bias
    * - ``front_sink``
      - ``xsink``
-     - Cb, the balancing sink, its cascode and bias, the mid-range replica, Cb's recentring switch
+     - Cb, the balancing sink, its cascode with its held bias, the switched mid-range replica, Cb's recentring switch
    * - ``front_trim``
      - ``xtrim``
      - the reference current and resistors, Cst1, the reference switch, the trim plates, six ``front_trim_bit`` cells
@@ -90,13 +95,15 @@ A1 is a two-stage Miller OTA. The PMOS pair MA1 and MA2 runs on a 10 uA tail
 copied from ib_a1, and MA1 and MA2 are to be laid out in common centroid because
 A1's offset sets the handover step of NC. MNA3 is the 16 uA second stage. CC
 (1.6 pF) puts the unity-gain frequency near 3e7 rad/s, which is 0.4 of the NC
-pole, and RC (5 kOhm) cancels the right-half-plane zero.
+pole, and RC (12.5 kOhm, above 1/gm of MNA3) moves the zero into the left half
+plane.
 
 The switches on the left choose the inputs. While sensing, the non-inverting input
 sits on vcol and the inverting input on ncs, so A1 holds NC at Vcol through Msens.
-While parked, the non-inverting input takes vpark from the replica and SWAFN
-closes A1 around itself, so A1 follows the replica and Msens's gate sits where
-the balanced current needs it.
+While parked, the non-inverting input takes ``sg`` and SWAFN closes A1 around
+itself, so A1's output follows Msens's gate, which the sense sheet holds as a
+diode. When sensing starts, the series switch rejoins A1 to the gate with no
+step.
 
 Sense and hold
 --------------
@@ -106,24 +113,35 @@ Sense and hold
 
 The column path runs down the middle: RS and Mreg from vdda into NC, then Msens
 into NS, then Mb1 and RB to vss. Mreg carries the whole column current (226 uA at
-about 0.3 V of overdrive), and RS (2 kOhm) sets its gm near 0.4 mS and its noise
+about 0.3 V of overdrive), and RS (3 kOhm) sets its gm near 0.3 mS and its noise
 near 4kT/RS. Msens carries 44.5 uA, and its gm of about 0.5 mS puts the NC pole
-near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB keeps Mb1's noise below
-half of Mreg's. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V over
-the corners.
+near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB (15 kOhm) degenerates it
+as far as NS allows. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V
+over the corners.
+
+Mb1's gate ``mbg`` is sampled from MB0 through SWHB during cbpre, at the start
+of every line, and held on CHB (6 pF) to the end of the line. Its sampled value
+and the noise of its bias chain are then the same in balance and program, so
+balance takes them out. CHB is large because Mb1's Cgd couples the swing of NS
+into the held gate during the program step, which showed as a static error at
+low mobility.
+
+Msens's gate ``sg`` is reached from A1 through SWSER, which closes with sense.
+While regulating, SWDIO ties the gate to NS and Msens is parked as a diode, so it
+carries the current that Mb1 and R_ns leave it, whatever the offsets of Reg and
+A1. A replica voltage here would have put gm_sens times those offsets, several
+uA, into the balance. The trim bench prints the parked current less the
+balanced one for every sample.
 
 Mreg's gate ``g`` is drawn to the right. SWREG samples Reg's output ``rego`` while
 regulating, and the gate is then held on Cst2 (20 pF, about 40 times Mreg's gate
 capacitance) through Rz. Rz (20 kOhm) places the zero that gives the regulating
 loop 60 degrees at Icol 10 and 183 uA. In the hold, SWBYP bypasses Rz with about
-200 Ohm. DREG and DBYP are the dummies of
-the two switches.
+200 Ohm. Each of the two switches is a PMOS with an NMOS beside it (SWREGN,
+SWBYPN), so the gate is passed at any level, and DREG, DREGN, DBYP and DBYPN are
+their dummies.
 
-On the left, MPK is a tenth of Msens, fed from vcol and loaded by the park
-current that MNP0 and MNP1 mirror from MPS3. Its gate, ``vpark``, is where
-Msens's gate must sit for the balanced current, and A1 follows it while parked.
-The wire loads CPC, CPN and CPG are estimates of the routing on NC, NS and the
-gate.
+The wiring on NC, NS and the gate is that of the drawn layout (see Layout).
 
 Gm
 --
@@ -153,9 +171,12 @@ Sink
 Cb (4 pF) holds the gate of MSK, a long device in strong inversion with RDK
 (100 kOhm) in its source, so the sink's gm stays near 5 uS from 0.5 to 4.5 uA and
 kT/C on Cb times that gm stays near 0.1 nA. MKC, biased near 2.1 V by the two
-weak diodes MKD1 and MKD2, isolates the sink from NC. At the start of every line
-SWCBP recentres Cb onto ``vcbm``, the gate voltage of the replica MSKR and RDKR
-at 2.5 uA, which is the middle of the sink's range. The balance switch that
+weak diodes MKD1 and MKD2, isolates the sink from NC. Its gate ``kcg`` is sampled
+through SWHK in cbpre and held on CHK (0.5 pF), so the diodes' noise does not
+reach NC in balance and program. At the start of every line SWCBP recentres Cb
+onto the gate voltage of the replica MSKR and RDKR at 25 uA, ten times the sink
+at the middle of its range. MPS4 feeds the replica only while cbpre is on,
+through SWRP, so the stiff replica costs power for about 1 us of each line. The balance switch that
 drives Cb from Gm is on the top sheet.
 
 Trim and reference
@@ -164,8 +185,9 @@ Trim and reference
 .. image:: front_trim.png
    :alt: trim and reference sheet
 
-MPS2 drives 4.5 uA of ib_s into RR, which is matched to R_ns, and into the tap RT
-(1.2 kOhm). The top of RR is the programming reference near 0.9 V, and SWREF
+MPS2 drives 4.5 uA of ib_s into RR (226 kOhm, the same rppd as R_ns) and into
+the tap RT (1.2 kOhm). The top of RR is the programming reference near 1.0 V,
+clear of Mb1's source, and SWREF
 samples it onto ``rf`` and Cst1 (2 pF) while regulating. The bottom of RR, ``vtr``,
 stands 5.4 mV above vss.
 
@@ -181,6 +203,151 @@ steps at R_ns of 200 kOhm. Each plate is switched by its own bit cell:
 
 MTC holds the plate on vtr while idle. In the program step MTD keeps it there when
 the bit is clear, and MTB with MTA pulls it to vss when the bit is set.
+
+Layout
+------
+
+.. image:: front_layout.png
+   :alt: front layout
+
+The layout is drawn by ``layout/front.py``, a KLayout Python script that places
+the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim) and draws every
+wire from its own coordinates. ``make layout`` writes ``build/gds/front.gds``, and
+``make build`` includes it. The picture above is made by ``layout/picture.py``.
+
+The devices stand in six rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Contents
+   * - Gm NMOS
+     - MNG0 to MNG6 in fingers of 8 um (MNG1 and MNG2 as two halves each), then A1's MNA1 to MNA3
+   * - PMOS, first
+     - the first half of A1's quad, the bias mirrors of ib_a1, ib_s and ib_gm, Gm's pair and cascode mirror
+   * - PMOS, second
+     - the second half of A1's quad, Mreg in ten interdigitated fingers, Msens in its own well on nc, then the PMOS switches
+   * - NMOS, sink
+     - Mb1, MB0 and the sink (MSKR, MKD1, MKD2, MSK, MKC)
+   * - NMOS switches
+     - every NMOS switch and dummy, and the trim bit cells, inside a substrate ring on vss
+   * - Resistors
+     - every rppd, cut into pieces of 15 to 24 um joined head to head
+
+A1's input pair is a common-centroid quad. Each of MA1 and MA2 is split into two
+halves of 10 um, the first PMOS row holds MA1 then MA2 and the second row MA2 then
+MA1, at the same x, with a shorted dummy at each end of both rows. The PMOS
+switches start past Cst2's right edge, so no switch lies under Cst2 and none is
+next to Msens or Mb1.
+
+The capacitors lie over the rows, on Metal5 and TopMetal1. Each is an array of
+unit cap_cmim whose bottom plates share one Metal5 sheet and whose top plates are
+strapped on TopMetal1. LVS adds parallel units by area, so an array matches its
+single schematic device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Capacitor
+     - Units
+     - Place
+   * - Cst2
+     - 6 x 6 of 19.165 um
+     - lower left, over the Gm and PMOS rows
+   * - Cb
+     - 3 x 3 of 17.2 um
+     - lower right
+   * - Cst1
+     - 2 x 2 of 18.25 um
+     - right, above Cb
+   * - CHK
+     - one unit of 18 um
+     - right, above Cst1
+   * - CHB
+     - 4 x 4 of 16 um
+     - upper left, over the switches and resistors
+   * - trim plates
+     - one unit each
+     - upper middle
+   * - CC
+     - 2 x 2 of 16.5 um
+     - upper right, over the resistors
+
+Each row has a channel of Metal3 tracks above it for sources and drains and one
+below it for gates and well ties, one track for each net, reached by Metal2 stubs.
+A net that leaves its row runs on a Metal4 spine that crosses the channels, and
+each capacitor terminal comes down on a spine of its own. The held nets (Mreg's
+gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate sg, mbg, kcg and A1's inputs)
+keep an empty slot on each side of their tracks and spines, and that slot holds a
+vss line. No spine of a held net passes under CC or the trim plates, whose bottom
+plates move. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of
+a 1 uA line, and a few fF to a net that moves in the program step is enough to show.
+
+The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
+DRC, LVS and one static row on the extracted front, and plants one layout fault
+(one half of MA1 gated from MA2's input), which LVS must catch. The models
+configuration ``signoff/balcor.toml`` names the same GDS, so every row there
+simulates the extracted front. The wire-load estimates CPG, CPN, CPC and CPB were
+removed from the sheets for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC errors
+     - 0
+     - balcor_front run
+   * - LVS
+     - match
+     - balcor_front run
+   * - Area (bounding box)
+     - 55,321 um2
+     - balcor_front run
+   * - rf with SWREF closed, tt
+     - 1.022 V
+     - front_static bench, extracted
+   * - rf, ss_cold and ff_hot
+     - 1.114 V and 0.929 V
+     - front_static bench, extracted
+   * - err_pct, code 1000, tt, mobility 3 and 30
+     - -1.19 % and +1.12 %
+     - program bench, extracted
+   * - the same on the schematic
+     - -0.78 % and +0.63 %
+     - program bench, schematic without wire loads
+   * - err_pct at ss_cold, mobility 3 and 30
+     - -0.70 % and +0.53 %
+     - program bench, extracted
+   * - err_pct at ff_hot, mobility 3 and 30
+     - -1.90 % and +1.90 %
+     - program bench, extracted
+
+The program figures come from ``signoff sim signoff/balcor.toml program --corner
+tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
+extracted core. The extracted core misses the 1 % of error_1u_typical at both
+mobilities, and meets the 2 % of error_1u at the three corners. We reran the
+high-mobility deck at tt by hand with front's extracted netlist edited, on an
+earlier drawing that read +1.45 %. With every coupling capacitor of front moved
+to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
+Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
+swings once the hold switch is open. Mreg's gate now takes the first track over
+the switches, which leaves 1.7 fF and gave +1.11 %. Merging the fingers and
+resistor pieces back into single devices brought the uncoupled run to +0.89 %,
+and a reltol of 1e-5 moves neither the schematic nor the extracted figure by more
+than 0.001 %. At low mobility the same drawing read -1.22 %, +0.27 % with the
+couplings moved to vss and +0.11 % with no wiring capacitance. There most of the
+coupling lies inside Mreg, Msens and Mb1, between their own interleaved strips
+and stubs, which no change of tracks removed.
+
+The drawing is 217 um by 255 um, larger than the 200 um by 150 um planned,
+because the channels take about two thirds of each row's height. The PMOS
+switches have no ring of their own beyond their well and its ties.
 
 Editing the sheets
 ------------------
