@@ -65,6 +65,7 @@ def main():
         "gm_sink_us": parameters.gm_sink * 1e6,
         "cb_step_mv": parameters.cb_step * 1e3,
         "idac_na": parameters.i_dac * 1e9,
+        "gm_from_schematic": float(parameters.extra.get("gm_from_schematic", False)),
         "blocks_cpu_s": blocks_cpu,
         "line_cpu_s": line_cpu,
         "model_cpu_s": model_cpu,

@@ -116,15 +116,43 @@ def pin_lines(nodes, first=0):
     return lines
 
 
-def header_lines(title, header, netlist):
-    return [title, f".include {header}", f".include {netlist}", f".include {CORE}", f".include {PANEL}"]
+def header_lines(title, header, netlist, sheets=None):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {CORE}", f".include {PANEL}"]
+    return lines + ([f".include {sheets}"] if sheets else [])
+
+
+SHEETS = ("front_gm", "front_trim", "front_trim_bit")
+
+
+def gm_sheets(folder, netlist_text):
+    """Gm's and the trim's subcircuits for the Gm decks, or None where the netlist has them.
+
+    An extracted front is one flat subcircuit, so these decks then take the sheets from the
+    schematic netlist that make build writes.
+    """
+    if all(re.search(rf"(?m)^\.subckt\s+{name}\s", netlist_text) for name in SHEETS):
+        return None
+    source = ROOT / "build" / "netlist" / "front.spice"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {source}: {error}") from None
+    cells = []
+    for name in SHEETS:
+        found = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends", text)
+        if not found:
+            raise SimulationError(f"{source}: no subcircuit {name}")
+        cells.append(found[0])
+    path = folder / "gm_sheets.spice"
+    path.write_text("\n\n".join(cells) + "\n")
+    return path
 
 
 # Decks
 
-def gm_deck(header, netlist, vdd, reference=0.9):
+def gm_deck(header, netlist, sheets, vdd, reference=0.9):
     """Gm alone, fed by the bias block: its input swept at each level and each output voltage."""
-    lines = header_lines("Model bench: Gm at each level", header, netlist)
+    lines = header_lines("Model bench: Gm at each level", header, netlist, sheets)
     lines += supplies(vdd) + [
         "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
         "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_s ib_s 0 1.5", "vload_dac ib_dac vdda -1",
@@ -149,11 +177,11 @@ START_WINDOW = 300e-9
 START_LOAD = 6.5e-12
 
 
-def gm_start_deck(header, netlist, vdd, cb_voltage, step, reference=0.9):
+def gm_start_deck(header, netlist, sheets, vdd, cb_voltage, step, reference=0.9):
     """Gm's output charge at program start: what its internal nodes give beyond the static table."""
     t0, t1 = START_OPEN, START_OPEN + START_WINDOW
     edge = HOLD_EDGE
-    lines = header_lines("Model bench: Gm at the program step's start", header, netlist)
+    lines = header_lines("Model bench: Gm at the program step's start", header, netlist, sheets)
     lines += supplies(vdd) + [
         "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
         "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_s ib_s 0 1.5", "vload_dac ib_dac vdda -1",
@@ -189,10 +217,10 @@ COUPLING_TOP = 0.25
 COUPLING_STEPS = tuple(0.01 * k for k in range(1, 23))
 
 
-def coupling_deck(header, netlist, vdd):
+def coupling_deck(header, netlist, sheets, vdd):
     """Gm with the trim block holding its reference on Cst1, as in the program step."""
     rise, top, fall, stop = COUPLING_TIMES
-    lines = header_lines("Model bench: Gm's coupling onto the held reference", header, netlist)
+    lines = header_lines("Model bench: Gm's coupling onto the held reference", header, netlist, sheets)
     lines += supplies(vdd) + [
         "xbias ibias ib_reg ib_a1 ib_gm ib_s ib_dac vdda 0 bias",
         "vload_reg ib_reg 0 1.5", "vload_a1 ib_a1 0 1.5", "vload_dac ib_dac vdda -1",
@@ -265,8 +293,9 @@ def core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac):
         "* the pixel draws its current at the ladder's far end, so the AC test current enters there",
         f"iac 0 {NODES['pixel_drain']} dc 0 ac 1",
         *chokes(pinned),
-        "* KLU breaks .noise, and the operating points need more than 100 iterations",
-        ".option sparse itl1=500",
+        "* KLU breaks .noise, and the operating points need more than 100 iterations and a",
+        "* 1 TOhm shunt on every node, as the front's static benches do",
+        ".option sparse itl1=500 rshunt=1e12",
         ".control", "set num_threads=1", "set wr_vecnames", "unset wr_singlescale", "set sqrnoise",
         "op", *pin_lines(pinned[:count - 1]), *alter_phases(BALANCE, vdd),
         "op", *pin_lines(pinned[count - 1:], count - 1), "set balanced = $curplot",
@@ -434,13 +463,15 @@ def density_at_nc(folder, r_ns, band=(1e4, 1e6)):
 def measure(folder, header, netlist, corner, point):
     """Run every block deck and return the model's parameters with the figures read on the way."""
     vdd, temp = corner["vdd"], corner["temp"]
-    held = held_biases(netlist.read_text())
+    netlist_text = netlist.read_text()
+    held = held_biases(netlist_text)
+    sheets = gm_sheets(folder, netlist_text)
     mobility, icol, code = point["pixel_mu"], point["icol"], int(point["data_code"])
 
-    out = run(folder, "gm", gm_deck(header, netlist, vdd), temp)
+    out = run(folder, "gm", gm_deck(header, netlist, sheets, vdd), temp)
     levels = gm_levels(folder)
     c_gm_output = figures(out, ["c_out"])["c_out"]
-    run(folder, "coupling", coupling_deck(header, netlist, vdd), temp)
+    run(folder, "coupling", coupling_deck(header, netlist, sheets, vdd), temp)
     coupling = coupling_tables(folder, levels)
     levels = {name: dataclasses.replace(level, coupling_inputs=coupling[name][0], coupling=coupling[name][1],
                                         transcapacitance=coupling[name][2])
@@ -465,7 +496,7 @@ def measure(folder, header, netlist, corner, point):
                          "ns_dac"])
 
     step = r_ns * i_dac
-    out = run(folder, "gm_start", gm_start_deck(header, netlist, vdd, hold["cb_after"], step), temp)
+    out = run(folder, "gm_start", gm_start_deck(header, netlist, sheets, vdd, hold["cb_after"], step), temp)
     start = figures(out, ["dl_start", "dl_window"])
     charge = start_charge(levels["coarse"], step, start["dl_start"], start["dl_window"])
 
@@ -476,5 +507,5 @@ def measure(folder, header, netlist, corner, point):
         gm_mreg=gm_mreg, i_dac=i_dac, cb_step=hold["cb_after"] - hold["cb_before"],
         balance_offset=hold["ns_before"] - hold["rf_before"], c_nc=sense["c_nc"],
         cb_voltage=hold["cb_after"], c_gm_output=c_gm_output, start_charge=charge, density_macro=density,
-        extra={"trim_step_v": hold["rf_trim"] - hold["rf_held"], "rf_hold_v": hold["rf_held"] - hold["rf_before"]})
+        extra={"gm_from_schematic": sheets is not None, "trim_step_v": hold["rf_trim"] - hold["rf_held"], "rf_hold_v": hold["rf_held"] - hold["rf_before"]})
     return parameters
