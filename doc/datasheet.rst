@@ -197,6 +197,9 @@ to the pixel current. The panel's share is given beside it.
 Plots
 -----
 
+The plots are made by ``scripts/datasheet_plots.py`` from the files of the same
+sign-off run, and by the model's own page (``doc/model.rst``).
+
 .. image:: datasheet_settling.png
    :alt: data line and pixel current over one 1 uA line
 
@@ -206,3 +209,17 @@ One line at code 1000, Icol 183 uA, 4 us, typical corner, both mobilities.
    :alt: residual before and after trim over the mismatch samples
 
 Zero-data residual before and after trim over the 12 mismatch samples.
+
+Layout
+------
+
+.. image:: front_layout.png
+   :alt: drawn column front
+
+The column front is drawn by ``layout/front.py`` from the kit's PCells, 217 um by
+255 um, with A1's input pair in common centroid, Mreg interdigitated, the
+capacitors as arrays of unit cap_cmim and the NMOS switches in a guard ring.
+``signoff run signoff/balcor_front.toml`` finds no DRC error and an LVS match.
+The rows above simulate the schematic. The extracted front, run with
+``make extracted``, misses error_1u at ff_hot at low mobility, and its offsets
+are beyond the trim's range, as ``signoff/pending`` states with figures.
