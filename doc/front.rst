@@ -289,9 +289,13 @@ a 1 uA line, and a few fF to a net that moves in the program step is enough to s
 The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
 DRC, LVS and one static row on the extracted front, and plants one layout fault
 (one half of MA1 gated from MA2's input), which LVS must catch. The models
-configuration ``signoff/balcor.toml`` names the same GDS, so every row there
-simulates the extracted front. The wire-load estimates CPG, CPN, CPC and CPB were
-removed from the sheets for that reason.
+configuration ``signoff/balcor.toml`` names the same GDS through its variable
+``front_layout``, which is empty in CI, so the rows simulate the schematic.
+``make extracted`` runs the program and trim benches on the extracted front. On
+the extracted front the trim bench reads zero-data residuals of 10 to 24 nA,
+beyond the trim's range, and takes about five times the CPU, so the extracted
+core is not yet in CI's loop. The wire-load estimates CPG, CPN, CPC and CPB were
+removed from the sheets once the drawing gave the real wiring.
 
 .. list-table::
    :header-rows: 1

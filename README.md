@@ -31,9 +31,10 @@ Gm drives the pixel's gate until the pixel carries the DAC's current.
 ## Results
 
 The table is written by `scripts/readme_results.py` from the report of the
-sign-off run that CI makes. The front is drawn (see `doc/front.rst`), and every
-row simulates its extracted netlist with the other blocks as schematics, so a
-figure tagged extracted comes from that mix. The datasheet (`doc/datasheet.rst`)
+sign-off run that CI makes. The front is drawn (see `doc/front.rst`) and passes
+DRC and LVS, but the rows still simulate its schematic, because on the extracted
+front the trim cannot reach the zero-data residual (`signoff/pending`);
+`make extracted` runs the program and trim benches on it. The datasheet (`doc/datasheet.rst`)
 gives each row at every corner and over the mismatch samples. Codes below 128 open the program step at eight times their
 current for 2 us, so that a 10 nA line crosses the pixel's dead zone in time
 (see `doc/sequencer.rst`). Each row that is not met stands in `signoff/pending` with its
