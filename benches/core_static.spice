@@ -2,9 +2,10 @@
 * A deck sets .param on_NAME (1 closes the phase) and code, trim_code, vdd before including this.
 
 * Held nodes sit on capacitors and switches that are off, which leaves the operating
-* point without a DC path at ss; 1 TOhm to ground on every node gives one. Only the
-* static benches take it, because it would drain the holds in a transient run.
-.option rshunt=1e12
+* point without a DC path; 100 GOhm to ground on every node gives one (1 TOhm still
+* failed the A1 loop's operating point at tt, Icol 10 uA, mobility 3). Only the static
+* benches take it, because it would drain the holds in a transient run.
+.option rshunt=1e11
 
 * supplies and references, each with a source impedance
 vdda vdda 0 {vdd}
