@@ -58,8 +58,9 @@ class Row:
     """Devices side by side on one baseline. Source and drain stubs rise on Metal2 to the
     tracks above the row, gate and tie stubs fall to the tracks below; tracks are Metal3."""
 
-    def __init__(self, kind, x, body, ring=False, first=()):
+    def __init__(self, kind, x, body, ring=False, first=(), top=False):
         self.kind, self.x, self.body, self.parts, self.ring, self.first = kind, x, body, [], ring, first
+        self.top_aligned = top
 
     def mos(self, *args, **kwargs):
         self.parts.append(("_mos", args, kwargs))
@@ -90,6 +91,8 @@ class Row:
             down |= {args[1]} if method == "_mos" else set(args[:2]) if method == "_res" else set()
         self.y = floor + 1.6 + (len(down) + 2 * len(down & QUIET)) * TRACK + 0.4
         self.cursor, self.height, self.start = self.x, 0.0, self.x
+        fingers = [args[3] / kwargs.get("ng", args[5] if len(args) > 5 else 1) for method, args, kwargs in self.parts if method == "_mos"]
+        self.tall = max(fingers, default=0.0)
         self.up, self.down, self.wells = [], [], []
         self.tie()
         for method, args, kwargs in self.parts:
@@ -116,17 +119,24 @@ class Row:
         self.start, self.body = self.cursor, body
         self.tie()
 
-    def _mos(self, d, g, s, w, l, ng=1, gap=1.6):
+    def _mos(self, d, g, s, w, l, ng=1, gap=1.6, jog=None):
         pitch = l + 0.38
         if self.kind != "r" and self.cursor + ng * pitch - self.last_tie > 14:
             self.tie()
         d, g, s = (self.body if net == "body" else net for net in (d, g, s))
         x, y, finger = self.cursor, self.y, w / ng
+        if self.top_aligned:
+            # short devices in a tall row sit at its top, so that their source and drain
+            # stubs are short where they run side by side
+            y += self.tall - finger
         pcell("nmosHV" if self.kind == "n" else "pmosHV", {"w": um(w), "l": um(l), "ng": ng}, x, y)
         for k in range(ng + 1):
             strip = x + 0.15 + k * pitch
             square("m1", strip, y + finger - 0.15, WIRE)
-            self.up.append((s if k % 2 == 0 else d, strip, y + finger - 0.15))
+            net = s if k % 2 == 0 else d
+            self.up.append((net, strip, y + finger - 0.15))
+            if jog and net in jog:
+                JOGS[(strip, y + finger - 0.15)] = jog[net]
         for k in range(ng):
             gate = x + 0.34 + l / 2 + k * pitch
             box("poly", gate - l / 2, y - 0.75, gate + l / 2, y - 0.18)
@@ -185,11 +195,13 @@ class Row:
             for net in order:
                 slot += 2 if net in QUIET or last in QUIET else 1 if last else 0
                 last, ty = net, base + slot * step
-                xs = [px for name, px, _ in pins if name == net]
+                xs = [px + JOGS.get((px, py), 0.0) for name, px, py in pins if name == net]
                 for px, py in [(px, py) for name, px, py in pins if name == net]:
                     via(1, px, py)
-                    box("m2", px - WIRE / 2, min(py, ty), px + WIRE / 2, max(py, ty))
-                    via(2, px, ty)
+                    dx = JOGS.get((px, py), 0.0)
+                    box("m2", min(px, px + dx) - WIRE / 2, py - WIRE / 2, max(px, px + dx) + WIRE / 2, py + WIRE / 2)
+                    box("m2", px + dx - WIRE / 2, min(py, ty), px + dx + WIRE / 2, max(py, ty))
+                    via(2, px + dx, ty)
                 TRACKS.setdefault(net, []).append([ty, min(xs), max(max(xs), min(xs) + 0.6)])
             if pins is self.up:
                 self.top = base + (slot + 1) * step
@@ -199,10 +211,13 @@ class Row:
 
 
 TRACKS = {}   # net: [[y, x0, x1]] over every channel
+JOGS = {}     # (x, y) of a strip: sideways step of its stub
 
 # Held and high-impedance nets keep an empty track or spine slot on each side, because
-# coupling from a neighbour that moves in the program step lands on them as error.
-QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "sg", "mbg", "kcg", "a1.net1", "a1.net2"}
+# coupling from a neighbour that moves in the program step lands on them as error. Reg's
+# output floats once its switch opens, and beside prog_b it followed the phase by 0.4 V
+# into the 0.3 fF it has to Mreg's gate inside the switch.
+QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "sg", "mbg", "kcg", "a1.net1", "a1.net2", "rego"}
 
 
 def spine(net, x, reach=None):
@@ -231,6 +246,7 @@ def draw_tracks():
 # Capacitors
 
 MOVING = []   # bottom plates on signal nets, which no other quiet spine may pass under
+PLATES = []   # every array, by its top plate
 
 
 def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0, island=True):
@@ -240,6 +256,7 @@ def cap(top_net, bottom_net, x, y, w, l, nx=1, ny=1, side=-1, gap=2.0, island=Tr
     width, height = nx * (w + gap) - gap, ny * (l + gap) - gap
     if bottom_net not in ("vss", "vdda"):
         MOVING.append((top_net, x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6))
+    PLATES.append((top_net, x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6))
     for i in range(nx):
         for j in range(ny):
             pcell("cmim", {"w": um(w), "l": um(l)}, x + i * (w + gap), y + j * (l + gap))
@@ -309,19 +326,24 @@ main_p = (p()
           .mos("gmo", "gm.net9", "gm.net12", 16, 4, ng=2)
           .mos("gm.net9", "gm.net9", "vdda", 1.6, 4))
 
+# In a switch between a held net and a swinging one, the two stubs step apart before they rise
+SPREAD = {"g": -0.8, "cb": 0.8, "rego": 0.8, "gmo": -0.8}
+
 # Mreg with its fingers interdigitated, source and drain strips alternating. Msens sits
-# in its own well on nc, and the switches start past Cst2's right edge.
-# Mreg's gate takes the first track over the switches, so its stubs run short beside rego's,
-# and the interleaved strips of Mreg and Msens reach their tracks soon after
-second_p = (Row("p", 0.0, "vdda", first=("g", "nc", "ns", "s.net3"))
+# in its own well on nc. The switches on Mreg's gate follow Msens, so that the gate and
+# Cst2's plate end there, and the rest start past Cst2's right edge with the data-line
+# switches first. A switch between a held net and a swinging one has the held strip on
+# the side of the held spine.
+second_p = (Row("p", 0.0, "vdda", top=True, first=("g", "rego", "cb", "gmo", "dl", "nc", "ns", "s.net3"))
             .dummy(10, 2).mos("a1.net5", "a1.net1", "a1.net3", 10, 2).mos("a1.net4", "a1.net2", "a1.net3", 10, 2).dummy(10, 2)
             .mos("nc", "g", "s.net3", 100, 0.5, ng=10)
             .well("nc").mos("ns", "sg", "nc", 50, 0.6, ng=5)
-            .well("vdda").skip(133)
-            .mos("cb", "bal_b", "gmo", 2, 0.4).mos("cb", "bal", "cb", 1, 0.4)
-            .mos("dl", "prog_b", "gmo", 4, 0.4).mos("dl", "prog", "dl", 2, 0.4)
-            .mos("g", "reg_b", "rego", 2, 0.4).mos("g", "reg", "g", 1, 0.4)
+            .well("vdda")
             .mos("s.net5", "byp_b", "g", 8, 0.4, ng=2).mos("g", "byp", "g", 4, 0.4)
+            .mos("g", "reg", "g", 1, 0.4).mos("rego", "reg_b", "g", 2, 0.4, jog=SPREAD)
+            .skip(133)
+            .mos("dl", "prog", "dl", 2, 0.4).mos("gmo", "prog_b", "dl", 4, 0.4)
+            .mos("cb", "bal_b", "gmo", 2, 0.4, jog=SPREAD).mos("cb", "bal", "cb", 1, 0.4)
             .mos("a1.net1", "sense_b", "vcol", 4, 0.4).mos("a1.net2", "sense_b", "ncs", 4, 0.4)
             .mos("gm.net3", "gm_c_b", "gm.net4", 4, 0.4).mos("gm.net5", "gm_m_b", "gm.net4", 4, 0.4)
             .mos("k.net2", "cbpre_b", "vdda", 4, 0.4))
@@ -349,11 +371,9 @@ misc_n = (n()
           .mos("k.net4", "cb", "k.net5", 1, 5)
           .mos("nc", "kcg", "k.net4", 4, 1))
 
-switches_n = (Row("n", 0.0, "vss", ring=True, first=("g",))
-              .mos("cb", "bal", "gmo", 1, 0.45).mos("cb", "bal_b", "cb", 0.5, 0.45)
-              .mos("dl", "pre", "vpre", 2, 0.45).mos("dl", "pre_b", "dl", 1, 0.45)
-              .mos("dl", "prog", "gmo", 2, 0.45).mos("dl", "prog_b", "dl", 1, 0.45)
-              .mos("g", "reg", "rego", 1, 0.45).mos("g", "reg_b", "g", 0.5, 0.45)
+# The held switches come first, under the spines of Cst2's plate, CHB and Mreg's gate,
+# and the switches of the data line and gmo after them, so no swinging net reaches back
+switches_n = (Row("n", 0.0, "vss", ring=True, top=True, first=("g", "rego", "cb", "gmo", "dl"))
               .mos("s.net5", "byp", "g", 4, 0.45).mos("g", "byp_b", "g", 2, 0.45)
               .mos("a1o", "sense", "sg", 2, 0.45).mos("sg", "sense_b", "sg", 1, 0.45)
               .mos("sg", "park", "ns", 2, 0.45).mos("sg", "park_b", "sg", 1, 0.45)
@@ -361,6 +381,10 @@ switches_n = (Row("n", 0.0, "vss", ring=True, first=("g",))
               .mos("k.net6", "cbpre", "kcg", 1, 0.45).mos("kcg", "cbpre_b", "kcg", 0.5, 0.45)
               .mos("a1.net1", "sense", "vcol", 2, 0.45).mos("a1.net1", "park", "sg", 2, 0.45)
               .mos("a1.net2", "sense", "ncs", 2, 0.45).mos("a1.net2", "park", "a1o", 2, 0.45)
+              .mos("g", "reg_b", "g", 0.5, 0.45).mos("rego", "reg", "g", 1, 0.45, jog=SPREAD)
+              .mos("dl", "prog", "gmo", 2, 0.45).mos("dl", "prog_b", "dl", 1, 0.45)
+              .mos("dl", "pre_b", "dl", 1, 0.45).mos("vpre", "pre", "dl", 2, 0.45)
+              .mos("cb", "bal", "gmo", 1, 0.45, jog=SPREAD).mos("cb", "bal_b", "cb", 0.5, 0.45)
               .mos("cb", "cbpre", "k.net1", 1, 0.45).mos("cb", "cbpre_b", "cb", 0.5, 0.45)
               .mos("rf", "ref", "trim.net1", 1, 0.45).mos("rf", "ref_b", "rf", 0.5, 0.45)
               .mos("trim.net9", "trm_b", "vss", 1, 0.45).mos("trim.net9", "trm", "trim.net2", 1, 0.45))
@@ -418,7 +442,32 @@ for pair in terminals:
         spine(net, tx, reach=ty)
 
 
+# Nets that swing between the end of balance and the end of the program step, and the
+# held nets with the most gain to the pixel current. Mreg's gate moves the line by 1 % for
+# 25 uV, which a tenth of a fF from the data line already gives, so a spine of one kind
+# never crosses a track of the other, nor does a track of one kind reach under a spine
+# of the other.
+SWINGING = {"dl", "gmo", "rego", "prog", "prog_b", "pre", "pre_b", "trm", "trm_b"}
+HELD = {"g", "s.net5", "mbg"}
+
+
+def apart(net, x, lo, hi):
+    other = SWINGING if net in HELD else HELD if net in SWINGING else set()
+    # the top plate's edge reaches a spine running alongside through the fringe
+    if any(own in other and x0 - 4 < x < x1 + 4 and lo < y1 and y0 < hi for own, x0, y0, x1, y1 in PLATES):
+        return False
+    for name in other:
+        if any(lo - 1 < y < hi + 1 and x0 - 1 < x < x1 + 1 for y, x0, x1 in TRACKS.get(name, [])):
+            return False
+    for name, sx, slo, shi in SPINES:
+        if name in other and any(slo - 1 < y < shi + 1 and min(x0, x) - 1 < sx < max(x1, x) + 1 for y, x0, x1 in TRACKS[net]):
+            return False
+    return True
+
+
 def free(net, x, lo, hi):
+    if not apart(net, x, lo, hi):
+        return False
     if net in QUIET and any(x0 - 1 < x < x1 + 1 and lo < y1 and y0 < hi for own, x0, y0, x1, y1 in MOVING if own != net):
         return False
     return all(abs(x - x1) > (3 if net in QUIET or other in QUIET else 1) * TRACK - 0.01 or hi < lo1 - 1 or hi1 < lo - 1
