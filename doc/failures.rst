@@ -324,3 +324,19 @@ Programming error of -6 % on the first extracted core
   -1.2 % and +1.1 %, and still does after CC was moved so that no held net's
   spine passes under its moving bottom plate. That is outside error_1u_typical,
   and it is listed as pending.
+
+Extracted front outside +/-1 % at tt from phases and the data line
+  After the held nets were shielded on each side, the extracted core still read
+  -1.49 % and +0.76 % at tt (program bench, code 1000), against -0.82 % and
+  +0.57 % for the schematic. Saving every front net at the end of balance and at
+  the end of the program step showed Mreg's gate moving 29 uV and Mb1's held gate
+  68 uV at low mobility. The cause was crossings, not side neighbours: the spines
+  of Cst2's plate and CHB ran over the data-line and precharge switches at the
+  start of the NMOS switch row, the spines of the data line, gmo, prog and rego
+  crossed the gate's and the plate's tracks to the PMOS switches, and SWREG and
+  SWBAL ran their held and swinging stubs side by side for up to 17 um. The held
+  switches now sit apart from the swinging ones, the script keeps swinging spines
+  off held tracks and away from Cst2 and CHB, short switches sit at the top of
+  their row, the stubs of SWREG and SWBAL step apart, and rego is shielded as a
+  quiet net. The bench reads +0.16 % and +0.80 % at tt, +0.79 % and +0.68 % at
+  ss_cold and -0.78 % and +0.93 % at ff_hot.

@@ -228,19 +228,19 @@ The devices stand in six rows, from the bottom:
    * - PMOS, first
      - the first half of A1's quad, the bias mirrors of ib_a1, ib_s and ib_gm, Gm's pair and cascode mirror
    * - PMOS, second
-     - the second half of A1's quad, Mreg in ten interdigitated fingers, Msens in its own well on nc, then the PMOS switches
+     - the second half of A1's quad, Mreg in ten interdigitated fingers, Msens in its own well on nc, the PMOS halves of SWBYP and SWREG, then past Cst2's edge the other PMOS switches
    * - NMOS, sink
      - Mb1, MB0 and the sink (MSKR, MKD1, MKD2, MSK, MKC)
    * - NMOS switches
-     - every NMOS switch and dummy, and the trim bit cells, inside a substrate ring on vss
+     - every NMOS switch and dummy, the held ones first, then those of the data line and gmo, then the trim bit cells, inside a substrate ring on vss
    * - Resistors
      - every rppd, cut into pieces of 15 to 24 um joined head to head
 
 A1's input pair is a common-centroid quad. Each of MA1 and MA2 is split into two
 halves of 10 um, the first PMOS row holds MA1 then MA2 and the second row MA2 then
-MA1, at the same x, with a shorted dummy at each end of both rows. The PMOS
-switches start past Cst2's right edge, so no switch lies under Cst2 and none is
-next to Msens or Mb1.
+MA1, at the same x, with a shorted dummy at each end of both rows. In the two
+switch rows a device shorter than the row sits at the row's top, so its source and
+drain stubs to the tracks above are short.
 
 The capacitors lie over the rows, on Metal5 and TopMetal1. Each is an array of
 unit cap_cmim whose bottom plates share one Metal5 sheet and whose top plates are
@@ -279,12 +279,28 @@ single schematic device.
 Each row has a channel of Metal3 tracks above it for sources and drains and one
 below it for gates and well ties, one track for each net, reached by Metal2 stubs.
 A net that leaves its row runs on a Metal4 spine that crosses the channels, and
-each capacitor terminal comes down on a spine of its own. The held nets (Mreg's
-gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate sg, mbg, kcg and A1's inputs)
-keep an empty slot on each side of their tracks and spines, and that slot holds a
-vss line. No spine of a held net passes under CC or the trim plates, whose bottom
-plates move. Mreg's gm is near 0.4 mS, so 25 uV on its held gate is already 1 % of
-a 1 uA line, and a few fF to a net that moves in the program step is enough to show.
+each capacitor terminal comes down on a spine of its own. The held and
+high-impedance nets (Mreg's gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate
+sg, mbg, kcg, A1's inputs and Reg's output rego) keep an empty slot on each side
+of their tracks and spines, and that slot holds a vss line. No spine of a held net
+passes under CC or the trim plates, whose bottom plates move.
+
+Between the end of balance and the end of the program step the data line, gmo,
+rego and the phases pre, prog and trm (with their complements) move, by up to
+1.5 V on the data line and the full 3.3 V on a phase. Mreg's gate and Cst2's
+plate (20 pF) and Mb1's gate on CHB (6 pF) turn any charge they pick up then into
+pixel current. At low mobility, where the data line rises by 1.5 V, a tenth of a
+fF from the gate to the data line moves a 1 uA line by about 0.15 %, and a stub
+crossing under a track already gives a few hundredths of a fF. So these three nets
+and the swinging ones are kept apart in x. The switches on g, Cst2's plate and mbg
+come first in the NMOS switch row, under the spines of those nets, the PMOS halves
+of SWBYP and SWREG follow Msens, and the switches of the data line and gmo come
+after them. The script gives a swinging net no spine that crosses a track of g,
+Cst2's plate or mbg or runs within 4 um of Cst2 or CHB, and it gives those three
+no spine that crosses a swinging track. SWREG and SWBAL join a held net to a
+swinging one inside one device, so the two stubs of each step 0.8 um apart before
+they rise. What is left between Mreg's gate and rego, 0.3 fF, lies inside SWREG's
+own strips.
 
 The layout is checked by ``signoff run signoff/balcor_front.toml``, which runs
 DRC, LVS and one static row on the extracted front, and plants one layout fault
@@ -307,7 +323,7 @@ removed from the sheets for that reason.
      - match
      - balcor_front run
    * - Area (bounding box)
-     - 55,321 um2
+     - 55,451 um2
      - balcor_front run
    * - rf with SWREF closed, tt
      - 1.022 V
@@ -316,36 +332,40 @@ removed from the sheets for that reason.
      - 1.114 V and 0.929 V
      - front_static bench, extracted
    * - err_pct, code 1000, tt, mobility 3 and 30
-     - -1.19 % and +1.12 %
+     - +0.16 % and +0.80 %
      - program bench, extracted
    * - the same on the schematic
-     - -0.78 % and +0.63 %
+     - -0.82 % and +0.57 %
      - program bench, schematic without wire loads
    * - err_pct at ss_cold, mobility 3 and 30
-     - -0.70 % and +0.53 %
+     - +0.79 % and +0.68 %
      - program bench, extracted
    * - err_pct at ff_hot, mobility 3 and 30
-     - -1.90 % and +1.90 %
+     - -0.78 % and +0.93 %
      - program bench, extracted
 
 The program figures come from ``signoff sim signoff/balcor.toml program --corner
 tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
-extracted core. The extracted core misses the 1 % of error_1u_typical at both
-mobilities, and meets the 2 % of error_1u at the three corners. We reran the
-high-mobility deck at tt by hand with front's extracted netlist edited, on an
-earlier drawing that read +1.45 %. With every coupling capacitor of front moved
-to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
-Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
-swings once the hold switch is open. Mreg's gate now takes the first track over
-the switches, which leaves 1.7 fF and gave +1.11 %. Merging the fingers and
-resistor pieces back into single devices brought the uncoupled run to +0.89 %,
-and a reltol of 1e-5 moves neither the schematic nor the extracted figure by more
-than 0.001 %. At low mobility the same drawing read -1.22 %, +0.27 % with the
-couplings moved to vss and +0.11 % with no wiring capacitance. There most of the
-coupling lies inside Mreg, Msens and Mb1, between their own interleaved strips
-and stubs, which no change of tracks removed.
+extracted core. The extracted core meets the 1 % of error_1u_typical at tt and the
+2 % of error_1u at the three corners. The high-mobility figure at tt has the least
+margin. With every coupling capacitor of g, Cst2's plate, mbg, cb and rf moved to
+vss by hand in the extracted netlist, the same decks read +0.32 % and +0.67 %, so
+about 0.15 % is left in the couplings at either mobility, and the rest comes from
+the drawn devices and the column itself.
 
-The drawing is 217 um by 255 um, larger than the 200 um by 150 um planned,
+The previous drawing read -1.49 % and +0.76 % on the same benches. We reran its
+program decks by hand with every front net saved at the end of balance and at the
+end of the program step. Mreg's gate moved by 29 uV and Mb1's gate by 68 uV at low
+mobility, and the coupling capacitors of the extracted netlist times the moves of
+their other ends account for both. The largest terms were Cst2's plate and Mreg's
+gate to the data line, prog and pre_b (the spines of the plate and of CHB ran over
+the first switches of the NMOS row), cb to gmo (3.2 fF, most of it where SWBAL's
+two stubs ran side by side) and Mreg's gate to rego (1.7 fF). Rego had 18 fF to
+the data line, so it followed the line. With only the couplings of the held nets
+moved to vss, that drawing read +0.11 % and +0.64 %, so the couplings inside
+Mreg, Msens and Mb1 do not matter.
+
+The drawing is 217 um by 256 um, larger than the 200 um by 150 um planned,
 because the channels take about two thirds of each row's height. The PMOS
 switches have no ring of their own beyond their well and its ties.
 
