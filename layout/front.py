@@ -215,8 +215,8 @@ JOGS = {}     # (x, y) of a strip: sideways step of its stub
 
 # Held and high-impedance nets keep an empty track or spine slot on each side, because
 # coupling from a neighbour that moves in the program step lands on them as error. Reg's
-# output floats once its switch opens, and beside prog_b it followed the phase by 0.4 V
-# into the 0.3 fF it has to Mreg's gate inside the switch.
+# output floats once its switch opens and still reaches Mreg's gate through 0.3 fF inside
+# SWREG, so no phase or data line may drag it along.
 QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "sg", "mbg", "kcg", "a1.net1", "a1.net2", "rego"}
 
 
@@ -443,10 +443,10 @@ for pair in terminals:
 
 
 # Nets that swing between the end of balance and the end of the program step, and the
-# held nets with the most gain to the pixel current. Mreg's gate moves the line by 1 % for
-# 25 uV, which a tenth of a fF from the data line already gives, so a spine of one kind
-# never crosses a track of the other, nor does a track of one kind reach under a spine
-# of the other.
+# held nets with the most gain to the pixel current. A tenth of a fF from the data line
+# to Mreg's gate is 0.15 % of a 1 uA line at low mobility, so a spine of one kind never
+# crosses a track of the other, nor does a track of one kind reach under a spine of the
+# other.
 SWINGING = {"dl", "gmo", "rego", "prog", "prog_b", "pre", "pre_b", "trm", "trm_b"}
 HELD = {"g", "s.net5", "mbg"}
 
