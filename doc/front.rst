@@ -353,6 +353,13 @@ vss by hand in the extracted netlist, the same decks read +0.32 % and +0.67 %, s
 about 0.15 % is left in the couplings at either mobility, and the rest comes from
 the drawn devices and the column itself.
 
+The trim bench at tt (``--samples 0``) on this drawing misses error_10n. The
+zero-data residual before trim is +3.5 to +5.9 nA, beyond the trim's +/-1.6 nA,
+so the search ends at code 0 and the 10 nA lines end 3.5 to 4.1 nA high. On the
+previous drawing the same bench stopped at its calibration, where code 1 read
+with the wrong sign. The schematic meets the row, and the cause on the extracted
+core is not known yet.
+
 The previous drawing read -1.49 % and +0.76 % on the same benches. We reran its
 program decks by hand with every front net saved at the end of balance and at the
 end of the program step. Mreg's gate moved by 29 uV and Mb1's gate by 68 uV at low
