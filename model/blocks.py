@@ -373,6 +373,8 @@ def hold_deck(header, netlist, vdd, vddl, icol, mobility, code):
         core_instance(),
         f"xpanel nc dl scan 0 pixel_source panel icol={icol:g} mu={mobility:g}",
         "vpix pixel_source 0 0", "vscan scan 0 0",
+        "* 0.1 pS on every node, as the transient benches use, or the operating point fails at ss_cold",
+        ".option rshunt=1e13",
         ".control", "set num_threads=1",
         f"tran 2n {times['stop']:.6g}",
         *[f"meas tran {name} find v({node}) at={time:.6g}" for name, node, time in probes],
