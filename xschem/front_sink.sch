@@ -15,14 +15,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 120 60 0 0 {name=SWRP l=0.4u w=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 330 0 0 {name=MSKR l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 140 450 0 0 {name=RDKR w=5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 100 0 0 {name=MPS5 l=2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 340 0 0 {name=MKD1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 460 0 0 {name=MKD2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 340 0 0 {name=MKD1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 460 0 0 {name=MKD2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 580 300 0 0 {name=CB model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 460 0 0 {name=MSK l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 840 580 0 0 {name=RDK w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 340 0 1 {name=MKC l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 320 1 0 {name=SWHK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 290 0 0 {name=DHK l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 320 1 0 {name=SWHK l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 290 0 0 {name=DHK l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1120 400 0 0 {name=CHK model=cap_cmim w=18u l=18u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 180 1 0 {name=SWCBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 250 0 0 {name=DCBP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -54,22 +54,24 @@ T {MPS5 0.8u/2u
 sink cascode
 bias} 1390 75 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 100 0 0 {name=l7 lab=ib_s}
-T {MKD1 1u/10u
+T {MKD1 2u/10u
 two weak diodes
 put the cascode
-gate near 2.1 V} 1405 330 0 0 0.2 0.2 {}
+gate near 2.1 V
+and leave MPS5
+0.7 V at ss_cold} 1405 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1360 340 0 1 {name=l8 lab=vss}
-T {MKD2 1u/10u
+T {MKD2 2u/10u
 second diode} 1390 470 0 0 0.2 0.2 {}
 C {ipin.sym} 20 150 0 0 {name=p4 lab=ib_s}
 C {opin.sym} 1160 280 0 0 {name=p7 lab=kcg}
 C {lab_pin.sym} 100 60 0 0 {name=l9 lab=cbpre_b}
 C {lab_pin.sym} 140 60 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 140 150 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} 1240 300 0 1 {name=l12 lab=cbpre}
-C {lab_pin.sym} 1240 360 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 960 290 0 0 {name=l14 lab=cbpre_b}
-C {lab_pin.sym} 1000 290 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1240 300 0 1 {name=l12 lab=cbpre_b}
+C {lab_pin.sym} 1240 360 0 1 {name=l13 lab=vdda}
+C {lab_pin.sym} 960 290 0 0 {name=l14 lab=cbpre}
+C {lab_pin.sym} 1000 290 0 1 {name=l15 lab=vdda}
 T {Sink: Cb, the balancing sink, its cascode with a held gate, and the switched mid-range replica} 0 -80 0 0 0.4 0.4 {}
 T {SWRP 4u/0.4u
 powers the replica
@@ -87,10 +89,12 @@ of RDK} 155 440 0 0 0.2 0.2 {}
 T {MKC 4u/1u
 cascode isolates
 the sink from NC} 890 380 0 0 0.2 0.2 {}
-T {SWHK 1u/0.45u
+T {SWHK 2u/0.4u PMOS
 samples the cascode
-bias in cbpre} 1170 190 0 0 0.2 0.2 {}
-T {DHK 0.5u/0.45u
+bias in cbpre. An NMOS
+left kcg floating at
+ss_cold, vdda 3.0 V} 1170 190 0 0 0.2 0.2 {}
+T {DHK 1u/0.4u
 dummy} 990 210 0 0 0.2 0.2 {}
 T {CHK 18u x 18u
 0.5 pF holds the
