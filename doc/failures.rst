@@ -324,3 +324,43 @@ Programming error of -6 % on the first extracted core
   -1.2 % and +1.1 %, and still does after CC was moved so that no held net's
   spine passes under its moving bottom plate. That is outside error_1u_typical,
   and it is listed as pending.
+
+Held nodes drained by the simulator at ss_cold
+  The trim bench at ss_cold read the trimmed 10 nA line at +1.42 and +1.64 nA
+  (schematic), while tt and ff_hot stayed within 0.42 nA. The line was searched
+  at 27 C and read at -20 C, but temperature was not the cause. The program deck
+  of that run, rerun at 27 C with the ss models, read +1.33 and +1.56 nA. The
+  step that the balance switch leaves on Cb was -65 uV at -20 C and -54 uV at
+  27 C, which is 0.04 nA at the sink's 4 uS, and the park step was -181 mV and
+  -159 mV. What moved was time. Along the 16 us program step the pixel current
+  climbed by about 0.13 nA/us, because every held node sagged linearly. From the
+  start to the end of the step Mreg's gate fell 8.3 uV (1.34 nA more from Mreg),
+  Cb 12 uV, Mb1's gate 11 uV, kcg 0.18 mV and rf about 60 uV. The search reads
+  its slope early in a short line, so it never saw the sag.
+
+  The sag came from ngspice, not from the circuit. At ss_cold the operating
+  point failed, and after its transient fallback ngspice kept gmin (1 pS) from
+  every node to ground for the whole run. A 1 pF test node at 2 V, added to that
+  deck behind a switch, lost 2 pA. With gmin at 1e-15 the held nodes stayed flat,
+  and at tt, where the operating point converges, they are flat too. The
+  operating point failed because SWHK was an NMOS with its gate at vdda (3.0 V)
+  and could not pass the 2.62 V of the cascode's diode stack. kcg was never
+  sampled and floated at 2.11 V, wherever the fallback had left it. SWHK and its
+  dummy are now PMOS, and MKD1 and MKD2 are 2 um wide, which puts kcg at 2.28 V
+  at ss_cold, 2.12 V at tt and 1.96 V at ff_hot and leaves MPS5 0.7 V of
+  headroom. The operating point now converges at all three corners. On the
+  schematic the trim bench reads error_10n at -0.06 to +0.01 nA at ss_cold
+  (code 25, residual 0.48 to 0.57 nA before trim), -0.04 to -0.02 nA at tt and
+  -0.42 to -0.34 nA at ff_hot, and the ss_cold run takes 160 s of CPU instead
+  of 242 s.
+
+  The extracted core still misses error_10n by far, and it did so before this
+  change. With the previous drawing the trim bench at tt stopped on its
+  calibration, because the zero-data line already climbed at 18,460 V/s and
+  code 1 did not add to it. With this change it reads 10.6 and 23.9 nA before
+  trim at tt, the search ends on code 0, and the 10 nA lines read +37 and +42 nA.
+  At ss_cold the search also ends on code 0, and the program step of the bench
+  stopped on a time step below the print resolution of its data file (the same
+  deck run whole reads +11.4 and +9.6 nA). In that deck Mreg's gate falls about
+  65 uV during the program step on the extracted core, against 8 uV from the
+  shunt on the schematic. This is listed as pending.

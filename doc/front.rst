@@ -173,7 +173,29 @@ Cb (4 pF) holds the gate of MSK, a long device in strong inversion with RDK
 kT/C on Cb times that gm stays near 0.1 nA. MKC, biased near 2.1 V by the two
 weak diodes MKD1 and MKD2, isolates the sink from NC. Its gate ``kcg`` is sampled
 through SWHK in cbpre and held on CHK (0.5 pF), so the diodes' noise does not
-reach NC in balance and program. At the start of every line SWCBP recentres Cb
+reach NC in balance and program. SWHK and its dummy are PMOS, because the bias
+sits within 0.8 V of vdda. An NMOS there could not close at ss_cold and vdda
+3.0 V, which left ``kcg`` floating (see the design failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Idle operating point, schematic
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``kcg``
+     - 2.12 V
+     - 2.28 V
+     - 1.96 V
+   * - MKC's source (MSK's drain)
+     - 1.16 V
+     - 1.23 V
+     - 1.09 V
+
+These values come from the operating point of the trim bench's program deck
+with one core, at each corner's supply and temperature. At the start of every line SWCBP recentres Cb
 onto the gate voltage of the replica MSKR and RDKR at 25 uA, ten times the sink
 at the middle of its range. MPS4 feeds the replica only while cbpre is on,
 through SWRP, so the stiff replica costs power for about 1 us of each line. The balance switch that
@@ -307,7 +329,7 @@ removed from the sheets for that reason.
      - match
      - balcor_front run
    * - Area (bounding box)
-     - 55,321 um2
+     - 55,451 um2
      - balcor_front run
    * - rf with SWREF closed, tt
      - 1.022 V
@@ -322,16 +344,18 @@ removed from the sheets for that reason.
      - -0.78 % and +0.63 %
      - program bench, schematic without wire loads
    * - err_pct at ss_cold, mobility 3 and 30
-     - -0.70 % and +0.53 %
+     - -0.80 % and +0.35 %
      - program bench, extracted
    * - err_pct at ff_hot, mobility 3 and 30
-     - -1.90 % and +1.90 %
+     - -2.26 % and +1.48 %
      - program bench, extracted
 
 The program figures come from ``signoff sim signoff/balcor.toml program --corner
 tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
 extracted core. The extracted core misses the 1 % of error_1u_typical at both
-mobilities, and meets the 2 % of error_1u at the three corners. We reran the
+mobilities, and it misses the 2 % of error_1u at ff_hot at low mobility. That
+miss is not new. The drawing before the PMOS hold switch of kcg read -2.32 % and
++1.37 % at ff_hot and -0.90 % and +0.28 % at ss_cold in the same runs. We reran the
 high-mobility deck at tt by hand with front's extracted netlist edited, on an
 earlier drawing that read +1.45 %. With every coupling capacitor of front moved
 to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
