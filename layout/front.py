@@ -346,7 +346,8 @@ second_p = (Row("p", 0.0, "vdda", top=True, first=("g", "rego", "cb", "gmo", "dl
             .mos("cb", "bal_b", "gmo", 2, 0.4, jog=SPREAD).mos("cb", "bal", "cb", 1, 0.4)
             .mos("a1.net1", "sense_b", "vcol", 4, 0.4).mos("a1.net2", "sense_b", "ncs", 4, 0.4)
             .mos("gm.net3", "gm_c_b", "gm.net4", 4, 0.4).mos("gm.net5", "gm_m_b", "gm.net4", 4, 0.4)
-            .mos("k.net2", "cbpre_b", "vdda", 4, 0.4))
+            .mos("k.net2", "cbpre_b", "vdda", 4, 0.4)
+            .mos("kcg", "cbpre_b", "k.net6", 2, 0.4).mos("kcg", "cbpre", "kcg", 1, 0.4))
 for bit in range(6):
     second_p.mos(f"bit{bit}.net1", f"trim{bit}", "vdda", 1, 0.45)
 
@@ -366,8 +367,8 @@ misc_n = (n()
           .mos("ns", "mbg", "s.net4", 32, 1, ng=4)
           .mos("s.net1", "s.net1", "s.net2", 4, 1)
           .mos("k.net1", "k.net1", "k.net3", 10, 5, ng=2)
-          .mos("k.net6", "k.net6", "k.net7", 1, 10)
-          .mos("k.net7", "k.net7", "vss", 1, 10)
+          .mos("k.net6", "k.net6", "k.net7", 2, 10)
+          .mos("k.net7", "k.net7", "vss", 2, 10)
           .mos("k.net4", "cb", "k.net5", 1, 5)
           .mos("nc", "kcg", "k.net4", 4, 1))
 
@@ -378,7 +379,6 @@ switches_n = (Row("n", 0.0, "vss", ring=True, top=True, first=("g", "rego", "cb"
               .mos("a1o", "sense", "sg", 2, 0.45).mos("sg", "sense_b", "sg", 1, 0.45)
               .mos("sg", "park", "ns", 2, 0.45).mos("sg", "park_b", "sg", 1, 0.45)
               .mos("s.net1", "cbpre", "mbg", 1, 0.45).mos("mbg", "cbpre_b", "mbg", 0.5, 0.45)
-              .mos("k.net6", "cbpre", "kcg", 1, 0.45).mos("kcg", "cbpre_b", "kcg", 0.5, 0.45)
               .mos("a1.net1", "sense", "vcol", 2, 0.45).mos("a1.net1", "park", "sg", 2, 0.45)
               .mos("a1.net2", "sense", "ncs", 2, 0.45).mos("a1.net2", "park", "a1o", 2, 0.45)
               .mos("g", "reg_b", "g", 0.5, 0.45).mos("rego", "reg", "g", 1, 0.45, jog=SPREAD)
