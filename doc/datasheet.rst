@@ -188,9 +188,210 @@ column says whether a figure comes from the schematic, the extracted core or the
 model. The noise figure is an estimate: ngspice has no periodic noise analysis,
 so it is the output noise from ``.noise`` over each sampled loop's noise
 bandwidth, plus the sampled kT/C on Cst2, Cb and the pixel capacitor, referred
-to the pixel current. The panel's share is given beside it.
+to the pixel current. The panel's share is given beside it: in the same run the
+noise at Icol 183 uA is 3.6 to 7.5 nA over the corners, of which the other
+pixels' channel noise alone is 1.5 to 4.7 nA (noise bench, schematic), so the
+noise row is not met (see ``signoff/pending``). The run is ``signoff run
+signoff/balcor.toml`` as CI makes it, and every figure comes from the schematic
+unless its Source says otherwise.
 
 .. results begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Mismatch (12 samples, tt)
+     - Source
+   * - sink_recentred
+     - at most 20
+     - mV
+     - 0.005
+     - 0.122
+     - 0.005
+     - not run
+     - schematic
+   * - error_1u_typical
+     - at least -1, at most 1
+     - %
+     - -0.8186 to 0.5726
+     - not run
+     - not run
+     - not run
+     - schematic
+   * - error_1u
+     - at least -2, at most 2
+     - %
+     - -0.8186 to 0.5726
+     - -0.1375 to 0.6043
+     - -1.932 to 0.4896
+     - not run
+     - schematic
+   * - error_10n
+     - at least -1.5, at most 1.5
+     - nA
+     - -0.04409 to -0.02406
+     - -0.05883 to 0.01362
+     - -0.4208 to -0.3369
+     - not run
+     - schematic
+   * - error_10n_mismatch
+     - at least -1.5, at most 1.5
+     - nA
+     - not run
+     - not run
+     - not run
+     - -0.5624 to 0.6965
+     - schematic
+   * - residual_trimmed
+     - at least -0.4, at most 0.4
+     - nA
+     - not run
+     - not run
+     - not run
+     - -0.0412 to 0.02811
+     - schematic
+   * - error_1n_stretch (stretch)
+     - at least -0.5, at most 0.5
+     - nA
+     - -0.9404 to -0.5303
+     - -0.9266 to -0.4917
+     - -0.9563 to -0.6553
+     - not run
+     - schematic
+   * - phase_margin_reg
+     - at least 55
+     - deg
+     - 80.69 to 86.7
+     - 83.33 to 90.81
+     - 78 to 84.14
+     - not run
+     - schematic
+   * - phase_margin_a1
+     - at least 45
+     - deg
+     - 65.51 to 66
+     - 73.63 to 74.15
+     - 57.66 to 58.21
+     - not run
+     - schematic
+   * - phase_margin_balance
+     - at least 45
+     - deg
+     - 61.09 to 61.24
+     - 67.12 to 67.32
+     - 57.26 to 57.37
+     - not run
+     - schematic
+   * - phase_margin_program
+     - at least 45
+     - deg
+     - 67.53 to 87.98
+     - 65.14 to 87.69
+     - 69.98 to 88.28
+     - not run
+     - schematic
+   * - noise_183u
+     - at most 2.5
+     - nA
+     - 4.638 to 6.367
+     - 3.634 to 5.237
+     - 5.72 to 7.525
+     - not run
+     - schematic
+   * - noise_10u_stretch (stretch)
+     - at most 0.5
+     - nA
+     - 3.668 to 4.405
+     - 2.799 to 3.568
+     - 4.638 to 5.337
+     - not run
+     - schematic
+   * - power_typical
+     - at most 0.6
+     - mW
+     - 0.5697 to 0.5697
+     - not run
+     - not run
+     - not run
+     - schematic
+   * - function_typical
+     - at most 0
+     - 
+     - 0
+     - not run
+     - not run
+     - not run
+     - schematic
+   * - function
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - not run
+     - schematic
+   * - startup
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - not run
+     - schematic
+   * - model_agreement
+     - at least -0.5, at most 0.5
+     - %
+     - -0.08397 to 0.01159
+     - -0.2435 to -0.06651
+     - -0.06614 to 0.3171
+     - not run
+     - schematic
+   * - sequencer_bench
+     - at most 0
+     - 
+     - 0
+     - not run
+     - not run
+     - not run
+     - RTL
+   * - sequencer_reset
+     - at most 0
+     - 
+     - 0
+     - not run
+     - not run
+     - not run
+     - RTL
+   * - sequencer_setup_slack
+     - at least 0
+     - ns
+     - 8.228
+     - not run
+     - not run
+     - not run
+     - RTL
+   * - sequencer_hold_slack
+     - at least 0
+     - ns
+     - 0.1023
+     - not run
+     - not run
+     - not run
+     - RTL
+   * - sequencer_route
+     - at most 0
+     - 
+     - 0
+     - not run
+     - not run
+     - not run
+     - RTL
 
 .. results end
 
@@ -208,7 +409,20 @@ One line at code 1000, Icol 183 uA, 4 us, typical corner, both mobilities.
 .. image:: datasheet_trim.png
    :alt: residual before and after trim over the mismatch samples
 
-Zero-data residual before and after trim over the 12 mismatch samples.
+Zero-data residual before and after trim over the 12 mismatch samples, each
+sample with its two cores (mobility 3 and 30), trim bench at tt (schematic).
+
+.. image:: model_error.png
+   :alt: model error against code at both mobilities
+
+Error against code at both mobilities (model). This plot and the next come from
+``make model-sweep`` and ``make model-noise`` on the front before the held
+biases and the diode park were added, and are not yet remade.
+
+.. image:: model_noise.png
+   :alt: model noise against Icol
+
+Noise against Icol with the panel's share apart (model).
 
 Layout
 ------

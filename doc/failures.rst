@@ -392,6 +392,14 @@ Held nodes drained by the simulator at ss_cold
   trim at tt, the search ends on code 0, and the 10 nA lines read +37 and +42 nA.
   At ss_cold the search also ends on code 0, and the program step of the bench
   stopped on a time step below the print resolution of its data file (the same
-  deck run whole reads +11.4 and +9.6 nA). In that deck Mreg's gate falls about
-  65 uV during the program step on the extracted core, against 8 uV from the
-  shunt on the schematic. This is listed as pending.
+  deck run whole reads +11.4 and +9.6 nA). At ff_hot the zero-data line climbs
+  at 29,300 V/s and leaves the reading window, so the bench gives no figure
+  there. In the ss_cold deck Mreg's gate falls about 65 uV during the program
+  step on the extracted core, against 8 uV from the shunt on the schematic.
+  Reg's output rego runs open once its hold switch opens, and it slews from
+  1.39 V to 0.62 V during the program step. The drawing of that time coupled it
+  to Mreg's gate with 1.66 fF and to Cst2's plate with 0.15 fF, which accounts
+  for 68 uV on 20 pF. A long line sees more of that slew than the short search
+  lines, so the trim cannot null it. These figures predate the redrawn switch
+  rows, on which the residual before trim is +3.5 to +5.9 nA at tt. This is
+  listed as pending.

@@ -45,29 +45,29 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| error_1u_typical | at least -1, at most 1 | -0.81737 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_1u | at least -2, at most 2 | -1.8693 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_10n | at least -1.5, at most 1.5 | -0.30837 | nA | ff_hot | schematic | met on the schematic |
-| error_10n_mismatch | at least -1.5, at most 1.5 |  | nA |  | not measured | not measured |
-| residual_trimmed | at least -0.4, at most 0.4 |  | nA |  | not measured | not measured |
-| error_1n_stretch | at least -0.5, at most 0.5 | -0.94753 | nA | ff_hot | schematic | missed on the schematic (stretch) |
-| phase_margin_reg | at least 55 | 99.86 | deg | ss_cold icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_a1 | at least 45 | 47.69 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_balance | at least 45 | 56.84 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_program | at least 45 | 59.72 | deg | ss_cold data_code=1000 icol=1e-05 pixel_mu=30 | schematic | met on the schematic |
-| noise_183u | at most 2.5 | 16.967 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
-| noise_10u_stretch | at most 0.5 | 15.886 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
-| power_typical | at most 0.6 | 0.59993 | mW | tt pixel_mu=3 | schematic | met on the schematic |
+| error_1u_typical | at least -1, at most 1 | -0.81858 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_1u | at least -2, at most 2 | -1.9321 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_10n | at least -1.5, at most 1.5 | -0.42082 | nA | ff_hot | schematic | met on the schematic |
+| error_10n_mismatch | at least -1.5, at most 1.5 | 0.69649 | nA | tt sample 10 | schematic | met on the schematic |
+| residual_trimmed | at least -0.4, at most 0.4 | -0.041196 | nA | tt sample 12 | schematic | met on the schematic |
+| error_1n_stretch | at least -0.5, at most 0.5 | -0.95625 | nA | ff_hot | schematic | missed on the schematic (stretch) |
+| phase_margin_reg | at least 55 | 78 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_a1 | at least 45 | 57.66 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_balance | at least 45 | 57.26 | deg | ff_hot icol=0.000183 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_program | at least 45 | 65.14 | deg | ss_cold data_code=1000 icol=0.000183 pixel_mu=30 | schematic | met on the schematic |
+| noise_183u | at most 2.5 | 7.5251 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
+| noise_10u_stretch | at most 0.5 | 5.3369 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
+| power_typical | at most 0.6 | 0.56973 | mW | tt pixel_mu=30 | schematic | met on the schematic |
 | function_typical | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | function | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | startup | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
-| model_agreement | at least -0.5, at most 0.5 |  | % |  | not measured | not measured |
+| model_agreement | at least -0.5, at most 0.5 | 0.31707 | % | ff_hot pixel_mu=3 | schematic | met on the schematic |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL | met |
-| sequencer_setup_slack | at least 0 |  | ns |  | not measured | not measured |
-| sequencer_hold_slack | at least 0 |  | ns |  | not measured | not measured |
-| sequencer_route | at most 0 |  |  |  | not measured | not measured |
-| sink_recentred | at most 20 | 131.33 | mV | ff_hot pixel_mu=3 | schematic | missed on the schematic |
+| sequencer_setup_slack | at least 0 | 8.2281 | ns | tt | RTL | met |
+| sequencer_hold_slack | at least 0 | 0.1023 | ns | tt | RTL | met |
+| sequencer_route | at most 0 | 0 |  | tt | RTL | met |
+| sink_recentred | at most 20 | 0.122 | mV | ss_cold pixel_mu=3 | schematic | met on the schematic |
 <!-- results end -->
 
 ## Simulation cost
@@ -77,32 +77,34 @@ clock edge reaches the analog solver. The program, power, column and start-up
 benches take their phases from it, and the trim bench still writes its own phase
 sources from a copy of the line table. In the CI run named above
 (schematic), the whole circuit, one macro with every phase through its kit
-buffer and level shifter, costs 2.9 to 3.4 s of CPU per simulated microsecond in
-the column bench (51.2 us, 150 to 173 s a run) against a target of 2 s, so the
+buffer and level shifter, costs up to 2.9 s of CPU per simulated microsecond in
+the column bench (51.2 us, at most 149 s a run) against a target of 2 s, so the
 target is still missed. While the clock came from an analog source the same
 bench cost 5.4 s per microsecond. The program and power benches cost 4.0 to
 5.1 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
 circuit once XSPICE devices are present (see `doc/sequencer.rst`). The trim
 decks run at reltol=1e-5, because one trim step is below what 1e-4 resolves,
-and a trim run takes 2.3 to 2.6 minutes of CPU, within its 3-minute target. The
-start-up bench runs two macros through both supply orders and the first line
-(37 us) at reltol=1e-5, in 4.2 to 4.9 minutes of CPU a run against a 1-minute
-target. The whole CI run, from a fresh clone with an empty HOME, took 13 minutes
-on 8 cores and 85 CPU-minutes in all, within the 30 minutes and 160 CPU-minutes
-it is allowed. The ngspice analysis time of every deck run of that sign-off run,
+and a trim run takes at most 2.8 minutes of CPU (2273 s for the 15 runs),
+within its 3-minute target. The start-up bench runs two macros through both
+supply orders and the first line (37 us) at reltol=1e-5, in up to 6 minutes of
+CPU a run against a 1-minute target, and is the largest item. The model bench
+takes under 2 minutes a run. The whole CI run, from a fresh clone with an empty
+HOME, took 18 minutes on 8 cores and about 125 CPU-minutes in all (the sum of
+the table below, the command benches' own CPU, the flow and the fault reruns),
+within the 30 minutes and 160 CPU-minutes it is allowed. The ngspice analysis time of every deck run of that sign-off run,
 by bench (the trim and noise command benches print their own `cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 69 | 10 |
-| balance_loop | 12 | 53 | 8 |
-| column | 6 | 975 | 173 |
-| power | 2 | 286 | 143 |
-| program | 6 | 332 | 64 |
-| program_loop | 24 | 171 | 15 |
-| reg_loop | 12 | 31 | 4 |
-| startup | 6 | 1645 | 294 |
+| a1_loop | 12 | 73 | 12 |
+| balance_loop | 12 | 50 | 6 |
+| column | 6 | 882 | 149 |
+| power | 2 | 258 | 130 |
+| program | 6 | 317 | 55 |
+| program_loop | 24 | 148 | 9 |
+| reg_loop | 12 | 35 | 5 |
+| startup | 6 | 2067 | 359 |
 <!-- cpu end -->
 
 ## Using it
@@ -113,10 +115,13 @@ by bench (the trim and noise command benches print their own `cpu_s`):
 | `make sim` | Builds what it needs and runs one whole-circuit line at typical, printing the programmed current and error at both mobilities |
 | `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make model-sweep`, `make model-noise` | Run the model bench at the three corners (two cores, about 12 CPU-minutes), then sweep the model over codes 1 to 1023 and the mobility spread, or the noise over Icol 0 to 183 uA, into `doc/model.rst` (outside CI; matplotlib draws the plots) |
+| `make extracted` | Runs the program and trim benches on the extracted front at the three corners (outside CI, two cores) into `build/signoff/extracted` |
+| `python3 scripts/datasheet_results.py`, `python3 scripts/datasheet_plots.py` | Write the datasheet's results table and its two plots from the sign-off run in `build/signoff/balcor` (matplotlib draws the plots) |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the corner ranges (`crossings/balcor_crossings.toml`, outside CI, two cores, about 15 CPU-minutes) and writes `doc/crossings.rst` |
 
 The project needs the `signoff` command, which judges every row of the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+specification, and `signoff run signoff/balcor_front.toml` judges the drawn
+front (DRC, LVS and its static row). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`, with its
 reason. Other tools: ngspice 45 with XSPICE and OSDI, Icarus Verilog, xschem,
 OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME` (with its Yosys, OpenROAD and
