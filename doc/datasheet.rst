@@ -416,8 +416,8 @@ sample with its two cores (mobility 3 and 30), trim bench at tt (schematic).
    :alt: model error against code at both mobilities
 
 Error against code at both mobilities (model). This plot and the next come from
-``make model-sweep`` and ``make model-noise`` on the front before the held
-biases and the diode park were added, and are not yet remade.
+``make model-sweep`` and ``make model-noise`` on the revised front, with the
+parameters from the model bench's block runs at each corner (schematic).
 
 .. image:: model_noise.png
    :alt: model noise against Icol
