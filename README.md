@@ -77,8 +77,8 @@ clock edge reaches the analog solver. The program, power, column and start-up
 benches take their phases from it, and the trim bench still writes its own phase
 sources from a copy of the line table. In the CI run named above
 (schematic), the whole circuit, one macro with every phase through its kit
-buffer and level shifter, costs up to 2.9 s of CPU per simulated microsecond in
-the column bench (51.2 us, at most 149 s a run) against a target of 2 s, so the
+buffer and level shifter, costs up to 3.1 s of CPU per simulated microsecond in
+the column bench (51.2 us, at most 157 s a run) against a target of 2 s, so the
 target is still missed. While the clock came from an analog source the same
 bench cost 5.4 s per microsecond. The program and power benches cost 4.0 to
 5.1 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
@@ -86,10 +86,10 @@ circuit once XSPICE devices are present (see `doc/sequencer.rst`). The trim
 decks run at reltol=1e-5, because one trim step is below what 1e-4 resolves,
 and a trim run takes at most 2.8 minutes of CPU (2273 s for the 15 runs),
 within its 3-minute target. The start-up bench runs two macros through both
-supply orders and the first line (37 us) at reltol=1e-5, in up to 6 minutes of
+supply orders and the first line (37 us) at reltol=1e-5, in up to 4.6 minutes of
 CPU a run against a 1-minute target, and is the largest item. The model bench
 takes under 2 minutes a run. The whole CI run, from a fresh clone with an empty
-HOME, took 18 minutes on 8 cores and about 125 CPU-minutes in all (the sum of
+HOME, took 19 minutes on 8 cores and about 125 CPU-minutes in all (the sum of
 the table below, the command benches' own CPU, the flow and the fault reruns),
 within the 30 minutes and 160 CPU-minutes it is allowed. The ngspice analysis time of every deck run of that sign-off run,
 by bench (the trim and noise command benches print their own `cpu_s`):
@@ -97,14 +97,14 @@ by bench (the trim and noise command benches print their own `cpu_s`):
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 73 | 12 |
-| balance_loop | 12 | 50 | 6 |
-| column | 6 | 882 | 149 |
-| power | 2 | 258 | 130 |
-| program | 6 | 317 | 55 |
-| program_loop | 24 | 148 | 9 |
-| reg_loop | 12 | 35 | 5 |
-| startup | 6 | 2067 | 359 |
+| a1_loop | 12 | 74 | 17 |
+| balance_loop | 12 | 46 | 5 |
+| column | 6 | 914 | 157 |
+| power | 2 | 261 | 132 |
+| program | 6 | 345 | 61 |
+| program_loop | 24 | 151 | 8 |
+| reg_loop | 12 | 31 | 4 |
+| startup | 6 | 1621 | 278 |
 <!-- cpu end -->
 
 ## Using it
