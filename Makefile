@@ -30,9 +30,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/gds/front.gds
 
+# IHP's PCell library writes one fixed file in /tmp when it loads, so two builds at once
+# (the fault reruns) collide; the lock runs them one at a time.
 build/gds/front.gds: layout/front.py
 	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/front.py $@
+	flock /tmp/balcor-pcells.lock $(KLAYOUT_PYTHON) layout/front.py $@
 
 build/tft.osdi: models/tft.va
 	@mkdir -p $(@D)

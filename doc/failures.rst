@@ -403,3 +403,10 @@ Held nodes drained by the simulator at ss_cold
   lines, so the trim cannot null it. These figures predate the redrawn switch
   rows, on which the residual before trim is +3.5 to +5.9 nA at tt. This is
   listed as pending.
+
+Fault build collided in the kit's PCell library
+  A fresh-clone CI run failed the circuit fault on the diode switch because its
+  rebuild of the drawing stopped in IHP's PCell library, which writes and
+  removes one fixed file in /tmp while it loads, while another fault's rebuild
+  did the same. The run before it had passed the same faults. The Makefile now
+  runs the layout script under a lock file, so the rebuilds take turns.
