@@ -22,16 +22,19 @@ TAIL = 5
 SLOPE_WINDOW = (120, 160)
 RELTOL = 1e-5
 
-# Codes below 128 run at eight times their current for the first 40 cycles of the
-# program step, so a line at such a code is read from cycle 134, after the boost.
+# Codes below 128 run at eight times their current for the first 12 cycles of a short
+# program step and the first 40 of a long one, so a short line at such a code is read
+# from cycle 134, well after the boost.
 BOOSTED_SLOPE_WINDOW = (134, 160)
-BOOST_CYCLES = 40
+SHORT_BOOST = 12
+LONG_BOOST = 40
 BOOST_FACTOR = 8
 
 # Msens is parked as a diode up to cycle 43 and balanced from 46 to 89
 PARKED_CYCLE = 42
 BALANCED_CYCLE = 89
-R_NS_NOMINAL = 200e3
+# R_ns is doubled below code 512, which takes in every line of the bench
+R_NS_NOMINAL = 400e3
 
 # A slope reads the residual only while Gm stays linear and the pixel stays off
 DATA_LINE_RANGE = (0.2, 0.5)
@@ -41,7 +44,7 @@ TRIM_BITS = 6
 TRIM_CENTRE = 32
 DAC_BITS = 10
 
-PHASES = ("pre", "cbpre", "reg", "byp", "ref", "park", "sense", "bal", "prog", "trim", "gm_c", "gm_m", "gm_f")
+PHASES = ("pre", "cbpre", "reg", "byp", "ref", "park", "sense", "bal", "prog", "trim", "gm_c", "gm_m", "gm_f", "upper")
 IDLE_ON = ("pre", "cbpre", "reg", "ref", "park")
 
 
@@ -56,10 +59,21 @@ class Core:
 
 # Line timing
 
+def code_range(dac_code):
+    """Gm's levels and R_ns follow the code: 'top' from 512, 'mid' from 256, else 'low'."""
+    code = _code(dac_code, DAC_BITS, "dac_code")
+    return "top" if code >= 512 else "mid" if code >= 256 else "low"
+
+
 def line_schedule(program_cycles, dac_code):
     """On-intervals of each phase, the scan and the DAC bits, in clock cycles from line start."""
     p = _count(program_cycles, "program_cycles", 1)
-    fine = _code(dac_code, DAC_BITS, "dac_code") >= 128
+    levels = {
+        "top": {"gm_c": [(92, 112)], "gm_m": [(46, 70), (112, 72 + p)], "gm_f": [(70, 90), (72 + p, 98 + p)],
+                "upper": [(0, 102 + p)]},
+        "mid": {"gm_c": [(46, 70), (92, 112)], "gm_m": [(70, 90), (112, 98 + p)], "gm_f": [], "upper": []},
+        "low": {"gm_c": [(46, 90), (92, 98 + p)], "gm_m": [], "gm_f": [], "upper": []},
+    }[code_range(dac_code)]
     return {
         "scan": [(0, 10), (92, 92 + p)],
         "pre": [(91, 101 + p)],
@@ -72,9 +86,7 @@ def line_schedule(program_cycles, dac_code):
         "bal": [(46, 90)],
         "prog": [(92, 98 + p)],
         "trim": [(92, 98 + p)],
-        "gm_c": [(92, 112)] if fine else [(46, 90), (92, 98 + p)],
-        "gm_m": [(46, 70), (112, 72 + p)] if fine else [],
-        "gm_f": [(70, 90), (72 + p, 98 + p)] if fine else [],
+        **levels,
         "bits": [(92, 98 + p)],
     }
 
@@ -86,7 +98,7 @@ def bit_intervals(program_cycles, dac_code, bit):
     if not 0 <= bit < DAC_BITS:
         raise MeasurementError(f"bit must be from 0 to {DAC_BITS - 1}, not {bit!r}")
     boost = code * BOOST_FACTOR if code < 128 else code
-    end = 92 + min(BOOST_CYCLES, 6 + p)
+    end = 92 + min(LONG_BOOST if p > SHORT_PROGRAM else SHORT_BOOST, 6 + p)
     during, after = (boost >> bit) & 1, (code >> bit) & 1
     if during and after:
         return [(92, 98 + p)]
@@ -141,7 +153,7 @@ def session_intervals(program_cycles, dac_codes):
     """Absolute on-intervals of every shared phase and of each core's DAC bits over a simulation run of lines.
 
     `dac_codes` holds one {core: code} per line. The cores share their phases,
-    so the codes of one line must ask for the same Gm level.
+    so the codes of one line must ask for the same Gm levels and R_ns.
     """
     if not dac_codes:
         raise MeasurementError("a simulation run needs at least one line")
@@ -157,9 +169,10 @@ def session_intervals(program_cycles, dac_codes):
             bits = {(name, k): [] for name in names for k in range(DAC_BITS)}
         elif sorted(codes) != names:
             raise MeasurementError(f"line {index} names cores {sorted(codes)}, not {names}")
-        levels = {_code(code, DAC_BITS, f"DAC code of {name} on line {index}") >= 128 for name, code in codes.items()}
-        if len(levels) != 1:
-            raise MeasurementError(f"line {index} mixes DAC codes below and above 128, which need different Gm levels")
+        ranges = {code_range(_code(code, DAC_BITS, f"DAC code of {name} on line {index}")) for name, code in codes.items()}
+        if len(ranges) != 1:
+            raise MeasurementError(f"line {index} mixes DAC codes of the ranges {sorted(ranges)}, which need different "
+                                   "Gm levels and R_ns")
         offset = SETTLE + index * period + LEAD
         schedule = line_schedule(program_cycles, next(iter(codes.values())))
         for phase in shared:

@@ -78,6 +78,12 @@ rh_gm_f sh_gm_f h_gm_f 1k
 vh_gm_f_b sh_gm_f_b 0 {vdd*(1-on_gm_f)}
 rh_gm_f_b sh_gm_f_b h_gm_f_b 1k
 
+* R_ns range, doubled below code 512 for the whole line
+vh_upper sh_upper 0 {vdd*floor(code/512)}
+rh_upper sh_upper h_upper 1k
+vh_upper_b sh_upper_b 0 {vdd*(1-floor(code/512))}
+rh_upper_b sh_upper_b h_upper_b 1k
+
 * DAC code
 vh_bits0 sh_bits0 0 {vdd*on_prog*(floor(code/1)-2*floor(code/2))}
 rh_bits0 sh_bits0 h_bits0 1k

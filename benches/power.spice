@@ -33,9 +33,10 @@ xbalcor vdda vddl 0 ibias vcol vpre nc dl scan trim0 trim1 trim2 trim3 trim4 tri
 + p_scan p_pre p_pre_b p_cbpre p_cbpre_b p_reg p_reg_b p_byp
 + p_byp_b p_ref p_ref_b p_park p_park_b p_sense p_sense_b p_bal
 + p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b p_gm_m
-+ p_gm_m_b p_gm_f p_gm_f_b p_bits0 p_bits0_b p_bits1 p_bits1_b p_bits2
-+ p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5 p_bits5_b p_bits6
-+ p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9 p_bits9_b balcor
++ p_gm_m_b p_gm_f p_gm_f_b p_upper p_upper_b p_bits0 p_bits0_b p_bits1
++ p_bits1_b p_bits2 p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5
++ p_bits5_b p_bits6 p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9
++ p_bits9_b balcor
 vcolumn nc column 0
 xpanel column dl scan 0 pixel_source panel icol={icol} mu={pixel_mu}
 vpix pixel_source 0 0

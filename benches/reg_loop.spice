@@ -1,6 +1,6 @@
-Reg loop gain by Tian's method in the regulate step
-.param icol=183e-6 pixel_mu=30 data_code=1000 vdd=3.3 vddl=1.2
-.param code={data_code} trim_code=32
+Reg loop gain by Tian's method in the regulate step, R_ns doubled (the lower margin)
+.param icol=183e-6 pixel_mu=30 vdd=3.3 vddl=1.2
+.param code=0 trim_code=32
 .param on_pre=1 on_cbpre=1 on_reg=1 on_byp=0 on_ref=1 on_park=1 on_sense=0 on_bal=0 on_prog=0 on_trim=0 on_gm_c=0 on_gm_m=0 on_gm_f=0
 
 .include spice/balcor_core.spice
@@ -12,14 +12,13 @@ xcore vdda 0 ibias vcol vpre nc nc ns ns dl x a
 + trim0 trim1 trim2 trim3 trim4 trim5 h_pre h_pre_b h_cbpre h_cbpre_b
 + h_reg h_reg_b h_byp h_byp_b h_ref h_ref_b h_park h_park_b h_sense h_sense_b
 + h_bal h_bal_b h_prog h_prog_b h_trim h_trim_b h_gm_c h_gm_c_b h_gm_m h_gm_m_b
-+ h_gm_f h_gm_f_b h_bits0 h_bits0_b h_bits1 h_bits1_b h_bits2 h_bits2_b h_bits3 h_bits3_b
-+ h_bits4 h_bits4_b h_bits5 h_bits5_b h_bits6 h_bits6_b h_bits7 h_bits7_b h_bits8 h_bits8_b
-+ h_bits9 h_bits9_b
++ h_gm_f h_gm_f_b h_upper h_upper_b h_bits0 h_bits0_b h_bits1 h_bits1_b h_bits2 h_bits2_b
++ h_bits3 h_bits3_b h_bits4 h_bits4_b h_bits5 h_bits5_b h_bits6 h_bits6_b h_bits7 h_bits7_b
++ h_bits8 h_bits8_b h_bits9 h_bits9_b
 + balcor_core
 xpanel nc dl scan 0 pixel_source panel icol={icol} mu={pixel_mu}
 vpix pixel_source 0 0
 vscan scan 0 0
-vcodev codev 0 {data_code}
 vlevel vddl_n 0 {vddl}
 Vinj x a dc 0 ac 1
 Iinj 0 x dc 0 ac 0

@@ -30,9 +30,9 @@ asequencer_in [ rst_n line addr_long data9 data8 data7 data6 data5 data4
 asequencer [ seq_rst_n seq_line seq_addr_long seq_data9 seq_data8 seq_data7
 + seq_data6 seq_data5 seq_data4 seq_data3 seq_data2 seq_data1 seq_data0 ]
 + [ seq_scan seq_pre_b seq_cbpre_b seq_reg_b seq_byp seq_ref_b seq_park_b
-+ seq_sense seq_bal seq_prog seq_trim seq_gm_c seq_gm_m seq_gm_f seq_bits9
-+ seq_bits8 seq_bits7 seq_bits6 seq_bits5 seq_bits4 seq_bits3 seq_bits2
-+ seq_bits1 seq_bits0 ]
++ seq_sense seq_bal seq_prog seq_trim seq_gm_c seq_gm_m seq_gm_f seq_upper
++ seq_bits9 seq_bits8 seq_bits7 seq_bits6 seq_bits5 seq_bits4 seq_bits3
++ seq_bits2 seq_bits1 seq_bits0 ]
 + sequencer_rtl
 
 * Each output is the member of its pair that is low at idle. A buffer and an
@@ -67,6 +67,8 @@ at_gm_m seq_gm_m t_gm_m sequencer_true
 at_gm_m_b seq_gm_m t_gm_m_b sequencer_complement
 at_gm_f seq_gm_f t_gm_f sequencer_true
 at_gm_f_b seq_gm_f t_gm_f_b sequencer_complement
+at_upper seq_upper t_upper sequencer_true
+at_upper_b seq_upper t_upper_b sequencer_complement
 at_bits9 seq_bits9 t_bits9 sequencer_true
 at_bits9_b seq_bits9 t_bits9_b sequencer_complement
 at_bits8 seq_bits8 t_bits8 sequencer_true
@@ -91,15 +93,15 @@ at_bits0_b seq_bits0 t_bits0_b sequencer_complement
 asequencer_out [ t_scan t_scan_b t_pre_b t_pre t_cbpre_b t_cbpre t_reg_b
 + t_reg t_byp t_byp_b t_ref_b t_ref t_park_b t_park t_sense t_sense_b t_bal
 + t_bal_b t_prog t_prog_b t_trim t_trim_b t_gm_c t_gm_c_b t_gm_m t_gm_m_b
-+ t_gm_f t_gm_f_b t_bits9 t_bits9_b t_bits8 t_bits8_b t_bits7 t_bits7_b
-+ t_bits6 t_bits6_b t_bits5 t_bits5_b t_bits4 t_bits4_b t_bits3 t_bits3_b
-+ t_bits2 t_bits2_b t_bits1 t_bits1_b t_bits0 t_bits0_b ]
++ t_gm_f t_gm_f_b t_upper t_upper_b t_bits9 t_bits9_b t_bits8 t_bits8_b
++ t_bits7 t_bits7_b t_bits6 t_bits6_b t_bits5 t_bits5_b t_bits4 t_bits4_b
++ t_bits3 t_bits3_b t_bits2 t_bits2_b t_bits1 t_bits1_b t_bits0 t_bits0_b ]
 + [ s_scan s_scan_b s_pre_b s_pre s_cbpre_b s_cbpre s_reg_b s_reg s_byp
 + s_byp_b s_ref_b s_ref s_park_b s_park s_sense s_sense_b s_bal s_bal_b
 + s_prog s_prog_b s_trim s_trim_b s_gm_c s_gm_c_b s_gm_m s_gm_m_b s_gm_f
-+ s_gm_f_b s_bits9 s_bits9_b s_bits8 s_bits8_b s_bits7 s_bits7_b s_bits6
-+ s_bits6_b s_bits5 s_bits5_b s_bits4 s_bits4_b s_bits3 s_bits3_b s_bits2
-+ s_bits2_b s_bits1 s_bits1_b s_bits0 s_bits0_b ]
++ s_gm_f_b s_upper s_upper_b s_bits9 s_bits9_b s_bits8 s_bits8_b s_bits7
++ s_bits7_b s_bits6 s_bits6_b s_bits5 s_bits5_b s_bits4 s_bits4_b s_bits3
++ s_bits3_b s_bits2 s_bits2_b s_bits1 s_bits1_b s_bits0 s_bits0_b ]
 + sequencer_out
 
 * Marker edges 2 ns ahead of every phase edge. Reached in one long step, a
@@ -108,11 +110,11 @@ asequencer_out [ t_scan t_scan_b t_pre_b t_pre t_cbpre_b t_cbpre t_reg_b
 * to 1 ns, as the clock's edges did when the clock was an analog source.
 asequencer_mark [ seq_scan seq_pre_b seq_cbpre_b seq_reg_b seq_byp seq_ref_b
 + seq_park_b seq_sense seq_bal seq_prog seq_trim seq_gm_c seq_gm_m seq_gm_f
-+ seq_bits9 seq_bits8 seq_bits7 seq_bits6 seq_bits5 seq_bits4 seq_bits3
-+ seq_bits2 seq_bits1 seq_bits0 ]
++ seq_upper seq_bits9 seq_bits8 seq_bits7 seq_bits6 seq_bits5 seq_bits4
++ seq_bits3 seq_bits2 seq_bits1 seq_bits0 ]
 + [ m_scan m_pre_b m_cbpre_b m_reg_b m_byp m_ref_b m_park_b m_sense m_bal
-+ m_prog m_trim m_gm_c m_gm_m m_gm_f m_bits9 m_bits8 m_bits7 m_bits6 m_bits5
-+ m_bits4 m_bits3 m_bits2 m_bits1 m_bits0 ]
++ m_prog m_trim m_gm_c m_gm_m m_gm_f m_upper m_bits9 m_bits8 m_bits7 m_bits6
++ m_bits5 m_bits4 m_bits3 m_bits2 m_bits1 m_bits0 ]
 + sequencer_out
 
 * Every phase through 100 Ohm, as from a driving gate
@@ -144,6 +146,8 @@ rp_gm_m s_gm_m p_gm_m 100
 rp_gm_m_b s_gm_m_b p_gm_m_b 100
 rp_gm_f s_gm_f p_gm_f 100
 rp_gm_f_b s_gm_f_b p_gm_f_b 100
+rp_upper s_upper p_upper 100
+rp_upper_b s_upper_b p_upper_b 100
 rp_bits9 s_bits9 p_bits9 100
 rp_bits9_b s_bits9_b p_bits9_b 100
 rp_bits8 s_bits8 p_bits8 100

@@ -33,18 +33,20 @@ xa vdda_a vddl_a 0 ibias_a vcol_a vpre_a nc_a dl_a scan_a 0 0 0 0 0 vdda_a
 + pa_scan pa_pre pa_pre_b pa_cbpre pa_cbpre_b pa_reg pa_reg_b pa_byp
 + pa_byp_b pa_ref pa_ref_b pa_park pa_park_b pa_sense pa_sense_b pa_bal
 + pa_bal_b pa_prog pa_prog_b pa_trim pa_trim_b pa_gm_c pa_gm_c_b pa_gm_m
-+ pa_gm_m_b pa_gm_f pa_gm_f_b pa_bits0 pa_bits0_b pa_bits1 pa_bits1_b pa_bits2
-+ pa_bits2_b pa_bits3 pa_bits3_b pa_bits4 pa_bits4_b pa_bits5 pa_bits5_b pa_bits6
-+ pa_bits6_b pa_bits7 pa_bits7_b pa_bits8 pa_bits8_b pa_bits9 pa_bits9_b balcor
++ pa_gm_m_b pa_gm_f pa_gm_f_b pa_upper pa_upper_b pa_bits0 pa_bits0_b pa_bits1
++ pa_bits1_b pa_bits2 pa_bits2_b pa_bits3 pa_bits3_b pa_bits4 pa_bits4_b pa_bits5
++ pa_bits5_b pa_bits6 pa_bits6_b pa_bits7 pa_bits7_b pa_bits8 pa_bits8_b pa_bits9
++ pa_bits9_b balcor
 xpanel_a nc_a dl_a scan_a 0 pixel_a panel icol={icol} mu={pixel_mu}
 vpix_a pixel_a 0 0
 xb vdda_b vddl_b 0 ibias_b vcol_b vpre_b nc_b dl_b scan_b 0 0 0 0 0 vdda_b
 + pb_scan pb_pre pb_pre_b pb_cbpre pb_cbpre_b pb_reg pb_reg_b pb_byp
 + pb_byp_b pb_ref pb_ref_b pb_park pb_park_b pb_sense pb_sense_b pb_bal
 + pb_bal_b pb_prog pb_prog_b pb_trim pb_trim_b pb_gm_c pb_gm_c_b pb_gm_m
-+ pb_gm_m_b pb_gm_f pb_gm_f_b pb_bits0 pb_bits0_b pb_bits1 pb_bits1_b pb_bits2
-+ pb_bits2_b pb_bits3 pb_bits3_b pb_bits4 pb_bits4_b pb_bits5 pb_bits5_b pb_bits6
-+ pb_bits6_b pb_bits7 pb_bits7_b pb_bits8 pb_bits8_b pb_bits9 pb_bits9_b balcor
++ pb_gm_m_b pb_gm_f pb_gm_f_b pb_upper pb_upper_b pb_bits0 pb_bits0_b pb_bits1
++ pb_bits1_b pb_bits2 pb_bits2_b pb_bits3 pb_bits3_b pb_bits4 pb_bits4_b pb_bits5
++ pb_bits5_b pb_bits6 pb_bits6_b pb_bits7 pb_bits7_b pb_bits8 pb_bits8_b pb_bits9
++ pb_bits9_b balcor
 xpanel_b nc_b dl_b scan_b 0 pixel_b panel icol={icol} mu={pixel_mu}
 vpix_b pixel_b 0 0
 
@@ -55,13 +57,15 @@ vpix_b pixel_b 0 0
 + p_scan p_scan_b p_pre_b p_pre p_cbpre_b p_cbpre p_reg_b p_reg
 + p_byp p_byp_b p_ref_b p_ref p_park_b p_park p_sense p_sense_b
 + p_bal p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b
-+ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_bits9 p_bits9_b p_bits8 p_bits8_b
++ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_upper p_upper_b
++ p_bits9 p_bits9_b p_bits8 p_bits8_b
 + p_bits7 p_bits7_b p_bits6 p_bits6_b p_bits5 p_bits5_b p_bits4 p_bits4_b
 + p_bits3 p_bits3_b p_bits2 p_bits2_b p_bits1 p_bits1_b p_bits0 p_bits0_b
 + q_scan q_scan_b q_pre_b q_pre q_cbpre_b q_cbpre q_reg_b q_reg
 + q_byp q_byp_b q_ref_b q_ref q_park_b q_park q_sense q_sense_b
 + q_bal q_bal_b q_prog q_prog_b q_trim q_trim_b q_gm_c q_gm_c_b
-+ q_gm_m q_gm_m_b q_gm_f q_gm_f_b q_bits9 q_bits9_b q_bits8 q_bits8_b
++ q_gm_m q_gm_m_b q_gm_f q_gm_f_b q_upper q_upper_b
++ q_bits9 q_bits9_b q_bits8 q_bits8_b
 + q_bits7 q_bits7_b q_bits6 q_bits6_b q_bits5 q_bits5_b q_bits4 q_bits4_b
 + q_bits3 q_bits3_b q_bits2 q_bits2_b q_bits1 q_bits1_b q_bits0 q_bits0_b
 b_scan m_scan 0 v = v(p_scan)*v(vddl_x)/{vddl}
@@ -148,6 +152,12 @@ c_gm_f q_gm_f 0 10f
 b_gm_f_b m_gm_f_b 0 v = v(p_gm_f_b)*v(vddl_x)/{vddl}
 r_gm_f_b m_gm_f_b q_gm_f_b 100
 c_gm_f_b q_gm_f_b 0 10f
+b_upper m_upper 0 v = v(p_upper)*v(vddl_x)/{vddl}
+r_upper m_upper q_upper 100
+c_upper q_upper 0 10f
+b_upper_b m_upper_b 0 v = v(p_upper_b)*v(vddl_x)/{vddl}
+r_upper_b m_upper_b q_upper_b 100
+c_upper_b q_upper_b 0 10f
 b_bits9 m_bits9 0 v = v(p_bits9)*v(vddl_x)/{vddl}
 r_bits9 m_bits9 q_bits9 100
 c_bits9 q_bits9 0 10f
@@ -214,13 +224,15 @@ xphases_a vddl_a
 + p_scan p_scan_b p_pre_b p_pre p_cbpre_b p_cbpre p_reg_b p_reg
 + p_byp p_byp_b p_ref_b p_ref p_park_b p_park p_sense p_sense_b
 + p_bal p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b
-+ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_bits9 p_bits9_b p_bits8 p_bits8_b
++ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_upper p_upper_b
++ p_bits9 p_bits9_b p_bits8 p_bits8_b
 + p_bits7 p_bits7_b p_bits6 p_bits6_b p_bits5 p_bits5_b p_bits4 p_bits4_b
 + p_bits3 p_bits3_b p_bits2 p_bits2_b p_bits1 p_bits1_b p_bits0 p_bits0_b
 + pa_scan pa_scan_b pa_pre_b pa_pre pa_cbpre_b pa_cbpre pa_reg_b pa_reg
 + pa_byp pa_byp_b pa_ref_b pa_ref pa_park_b pa_park pa_sense pa_sense_b
 + pa_bal pa_bal_b pa_prog pa_prog_b pa_trim pa_trim_b pa_gm_c pa_gm_c_b
-+ pa_gm_m pa_gm_m_b pa_gm_f pa_gm_f_b pa_bits9 pa_bits9_b pa_bits8 pa_bits8_b
++ pa_gm_m pa_gm_m_b pa_gm_f pa_gm_f_b pa_upper pa_upper_b
++ pa_bits9 pa_bits9_b pa_bits8 pa_bits8_b
 + pa_bits7 pa_bits7_b pa_bits6 pa_bits6_b pa_bits5 pa_bits5_b pa_bits4 pa_bits4_b
 + pa_bits3 pa_bits3_b pa_bits2 pa_bits2_b pa_bits1 pa_bits1_b pa_bits0 pa_bits0_b
 + phases_at_supply
@@ -228,13 +240,15 @@ xphases_b vddl_b
 + p_scan p_scan_b p_pre_b p_pre p_cbpre_b p_cbpre p_reg_b p_reg
 + p_byp p_byp_b p_ref_b p_ref p_park_b p_park p_sense p_sense_b
 + p_bal p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b
-+ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_bits9 p_bits9_b p_bits8 p_bits8_b
++ p_gm_m p_gm_m_b p_gm_f p_gm_f_b p_upper p_upper_b
++ p_bits9 p_bits9_b p_bits8 p_bits8_b
 + p_bits7 p_bits7_b p_bits6 p_bits6_b p_bits5 p_bits5_b p_bits4 p_bits4_b
 + p_bits3 p_bits3_b p_bits2 p_bits2_b p_bits1 p_bits1_b p_bits0 p_bits0_b
 + pb_scan pb_scan_b pb_pre_b pb_pre pb_cbpre_b pb_cbpre pb_reg_b pb_reg
 + pb_byp pb_byp_b pb_ref_b pb_ref pb_park_b pb_park pb_sense pb_sense_b
 + pb_bal pb_bal_b pb_prog pb_prog_b pb_trim pb_trim_b pb_gm_c pb_gm_c_b
-+ pb_gm_m pb_gm_m_b pb_gm_f pb_gm_f_b pb_bits9 pb_bits9_b pb_bits8 pb_bits8_b
++ pb_gm_m pb_gm_m_b pb_gm_f pb_gm_f_b pb_upper pb_upper_b
++ pb_bits9 pb_bits9_b pb_bits8 pb_bits8_b
 + pb_bits7 pb_bits7_b pb_bits6 pb_bits6_b pb_bits5 pb_bits5_b pb_bits4 pb_bits4_b
 + pb_bits3 pb_bits3_b pb_bits2 pb_bits2_b pb_bits1 pb_bits1_b pb_bits0 pb_bits0_b
 + phases_at_supply

@@ -217,7 +217,7 @@ JOGS = {}     # (x, y) of a strip: sideways step of its stub
 # coupling from a neighbour that moves in the program step lands on them as error. Reg's
 # output floats once its switch opens and still reaches Mreg's gate through 0.3 fF inside
 # SWREG, so no phase or data line may drag it along.
-QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "sg", "mbg", "kcg", "a1.net1", "a1.net2", "rego"}
+QUIET = {"g", "s.net5", "cb", "rf", "nc", "ns", "s.nsr", "sg", "mbg", "kcg", "a1.net1", "a1.net2", "rego"}
 
 
 def spine(net, x, reach=None):
@@ -395,13 +395,15 @@ for bit in range(6):
      .mos(plate, f"trim{bit}", tail, 1, 0.45)
      .mos(plate, "trm_b", "trim.net2", 1, 0.45)
      .mos(plate, inverse, "trim.net2", 1, 0.45))
+switches_n.mos("s.nsr", "upper", "vss", 2, 0.45)
 
 # R_ns and RR are cut into pieces of nearly the same length, so their end resistances track
 resistors = (Row("r", 0.0, "vss")
              .res("vdda", "s.net3", 2, 22.5)
              .res("g", "s.net5", 0.5, 38, segments=2)
              .res("s.net4", "vss", 2, 117, segments=5)
-             .res("ns", "vss", 0.5, 385, segments=22)
+             .res("ns", "s.nsr", 0.5, 385, segments=22)
+             .res("s.nsr", "vss", 0.5, 385, segments=22)
              .res("s.net2", "vss", 0.5, 236, segments=10)
              .res("k.net3", "vss", 5, 192, segments=8)
              .res("k.net5", "vss", 0.5, 192, segments=8)
@@ -422,11 +424,11 @@ for row in (gm_n, main_p, second_p, misc_n, switches_n, resistors):
 # resistors. Each terminal drops on its own Metal4 spine.
 terminals = [
     cap("s.net5", "vdda", 2.0, 2.0, 19.165, 19.165, 6, 6, side=1),
-    cap("cb", "vss", 140.0, 2.0, 17.2, 17.2, 3, 3, side=1),
-    cap("rf", "vss", 159.0, 68.0, 18.25, 18.25, 2, 2, side=1),
+    cap("cb", "vss", 172.0, 2.0, 18.25, 18.25, 4, 4, side=1),
+    cap("rf", "vss", 150.0, 92.0, 18.25, 18.25, 2, 2, side=1),
     cap("a1.net6", "a1o", 172.0, 196.0, 16.5, 16.5, 2, 2, side=-1),
     cap("mbg", "vss", 8.0, 170.0, 16.0, 16.0, 4, 4, side=-1),
-    cap("kcg", "vss", 150.0, 118.0, 18.0, 18.0, side=1),
+    cap("kcg", "vss", 215.0, 92.0, 18.0, 18.0, side=1),
 ]
 
 # Trim plates: the top plates share one TopMetal1 bar and one spine
@@ -516,7 +518,8 @@ draw_tracks()
 
 # Port labels
 PORTS = ("nc ncs ns gmin dl vcol vpre rego ib_a1 ib_gm ib_s trim0 trim1 trim2 trim3 trim4 trim5 pre pre_b cbpre cbpre_b reg "
-         "reg_b byp byp_b ref ref_b park park_b sense sense_b bal bal_b prog prog_b trm trm_b gm_c gm_c_b gm_m gm_m_b gm_f gm_f_b vdda vss").split()
+         "reg_b byp byp_b ref ref_b park park_b sense sense_b bal bal_b prog prog_b trm trm_b gm_c gm_c_b gm_m gm_m_b gm_f gm_f_b upper "
+         "vdda vss").split()
 spare = 0
 for port in PORTS:
     if port in TRACKS:

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from model.parameters import GM_OUTPUT, GmLevel, Parameters, VCOL, VPRE
+from model.parameters import GM_OUTPUT, UPPER_CODE, GmLevel, Parameters, VCOL, VPRE
 from model.simulation import ROOT, SimulationError, figures, run, standard_cells, waveforms
 
 CORE = ROOT / "spice" / "balcor_core.spice"
@@ -27,6 +27,13 @@ HELD_BIASES = ("mbg", "kcg")
 
 REGULATE = {"pre", "cbpre", "reg", "ref", "park"}
 BALANCE = {"pre", "byp", "sense", "bal", "gm_f"}
+
+# The sense path is measured in both ranges of R_ns, the doubled one at this code
+LOW_RANGE_CODE = 255
+
+
+def range_phases(code):
+    return {"upper"} if code >= UPPER_CODE else set()
 LEVEL_SWITCHES = {"coarse": (0, 1), "settling": (1, 0), "fine": (1, 1)}
 LEVEL_LIMIT_SWING = 0.4
 
@@ -286,7 +293,7 @@ def core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac):
     pinned = [NODES["mreg_gate"], NODES["reference"], *held, NODES["cb"]]
     count = len(pinned)
     lines = header_lines("Model bench: sense path, A1 and held gates at the balanced point", header, netlist)
-    lines += supplies(vdd) + phase_sources(REGULATE, vdd) + [
+    lines += supplies(vdd) + phase_sources(REGULATE | range_phases(code), vdd) + [
         core_instance(),
         f"xpanel nc dl scan 0 pixel_source panel icol={icol:g} mu={mobility:g} noise=1",
         "vpix pixel_source 0 0", "vscan scan 0 0", "itest 0 nc dc 0",
@@ -297,7 +304,7 @@ def core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac):
         "* 1 TOhm shunt on every node, as the front's static benches do",
         ".option sparse itl1=500 rshunt=1e12",
         ".control", "set num_threads=1", "set wr_vecnames", "unset wr_singlescale", "set sqrnoise",
-        "op", *pin_lines(pinned[:count - 1]), *alter_phases(BALANCE, vdd),
+        "op", *pin_lines(pinned[:count - 1]), *alter_phases(BALANCE | range_phases(code), vdd),
         "op", *pin_lines(pinned[count - 1:], count - 1), "set balanced = $curplot",
         "let ns0 = v(ns)", f"let cb0 = v({NODES['cb']})", f"let g0 = v({NODES['mreg_gate']})",
         f"let cb_up = cb0 + {STEP_VOLTS:g}", f"let g_down = g0 - {STEP_VOLTS:g}",
@@ -361,7 +368,7 @@ def hold_deck(header, netlist, vdd, vddl, icol, mobility, code):
     lines = header_lines("Model bench: Cb hold step and trim switch-over", header, netlist)
     # The balance switch and its dummy inject through their own edges, so that phase pair
     # comes through a kit buffer and a level shifter, as in the macro.
-    sources = [line for line in phase_sources(REGULATE, vdd, timed=timed)
+    sources = [line for line in phase_sources(REGULATE | range_phases(code), vdd, timed=timed)
                if not re.match(r"[vr]h_bal(_b)? ", line)]
     shifted = [f"vddl vddl 0 {vddl:g}",
                f"vp_bal p_bal 0 {pwl(toggles['bal'], vddl, False, edge=1e-9)}",
@@ -482,6 +489,12 @@ def measure(folder, header, netlist, corner, point):
     out = run(folder, "dac", dac_deck(header, netlist, vdd, code), temp)
     i_dac = abs(figures(out, ["idac"])["idac"])
 
+    # The doubled range first, because both runs write the same sense files
+    i_dac_low = i_dac * LOW_RANGE_CODE / code
+    run(folder, "core_low", core_deck(header, netlist, vdd, icol, mobility, held, LOW_RANGE_CODE, i_dac_low), temp)
+    low = sense_path(folder)
+    low_currents, low_voltages = sense_curve(folder, i_dac_low)
+
     out = run(folder, "core", core_deck(header, netlist, vdd, icol, mobility, held, code, i_dac), temp)
     values = figures(out, ["ns_balanced", "cb_balanced", "ns_sink", "ns_mreg"])
     sense = sense_path(folder)
@@ -505,6 +518,8 @@ def measure(folder, header, netlist, corner, point):
     parameters = Parameters(
         mobility=mobility, icol=icol, code=code, temp=temp, gm=levels, r_ns=r_ns, sense_omega=sense["sense_omega"], sense_zeta=sense["sense_zeta"],
         sense_currents=sense_currents, sense_voltages=sense_voltages,
+        r_ns_low=low["r_ns"], sense_omega_low=low["sense_omega"], sense_zeta_low=low["sense_zeta"],
+        sense_currents_low=low_currents, sense_voltages_low=low_voltages,
         gm_sens=sense["gm_sens"], a1_gain=sense["a1_gain"], a1_pole=sense["a1_pole"], gm_sink=gm_sink,
         gm_mreg=gm_mreg, i_dac=i_dac, cb_step=hold["cb_after"] - hold["cb_before"],
         balance_offset=hold["ns_before"] - hold["rf_before"], c_nc=sense["c_nc"],

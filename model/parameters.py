@@ -20,7 +20,7 @@ SCAN_HIGH, SCAN_LOW, SCAN_EDGE = 8.0, -2.0, 200e-9
 VCOL, VPRE = 1.8, 0.4
 
 # Held capacitors
-C_CB = 4e-12
+C_CB = 8e-12
 C_CST2 = 20e-12
 
 # Short line, from the program step's first clock (sequencer counts)
@@ -117,6 +117,12 @@ class Parameters:
     start_charge: float = 0.0
     sense_currents: tuple = ()
     sense_voltages: tuple = ()
+    # the sense path with R_ns doubled, as every code below UPPER_CODE sees it
+    r_ns_low: float = 0.0
+    sense_omega_low: float = 0.0
+    sense_zeta_low: float = 0.0
+    sense_currents_low: tuple = ()
+    sense_voltages_low: tuple = ()
     density_macro: float = 0.0
     density_panel: float = 0.0
     extra: dict = field(default_factory=dict)
@@ -124,11 +130,14 @@ class Parameters:
     def with_changes(self, **changes):
         return replace(self, **changes)
 
-    def sense_static(self, excess):
-        """ns for an excess current into NC: the measured curve, or R_ns where there is none."""
-        if self.sense_currents:
-            return np.interp(excess, self.sense_currents, self.sense_voltages)
-        return self.r_ns * np.asarray(excess)
+    def sense_static(self, excess, low=False):
+        """ns for an excess current into NC: the measured curve, or R_ns where there is none.
+        With low, the curve and R_ns of the doubled range."""
+        currents, voltages, r_ns = ((self.sense_currents_low, self.sense_voltages_low, self.r_ns_low) if low
+                                    else (self.sense_currents, self.sense_voltages, self.r_ns))
+        if currents:
+            return np.interp(excess, currents, voltages)
+        return r_ns * np.asarray(excess)
 
     @property
     def kelvin(self):
@@ -202,6 +211,12 @@ def ladder_share(icol):
 def far_end_voltage(icol, ipixel=0.0):
     return bank_node_voltages(icol)[-1] - LINE_R * ipixel
 
-# Codes below 128 open the program step at eight times their current
-BOOST_CYCLES = 40
+# Codes below 128 open the short program step at eight times their current for 12 cycles
+BOOST_CYCLES = 12
 BOOST_FACTOR = 8
+BOOST_CODE = 128
+
+# Gm's levels and R_ns by code: from 512 the settling and fine levels with R_ns, from 256
+# the settling level, below 256 the coarse level alone, and R_ns doubled below 512
+UPPER_CODE = 512
+MIDDLE_CODE = 256

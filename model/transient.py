@@ -2,12 +2,11 @@
 
 import numpy as np
 
-from model.parameters import (BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START, LAMBDA,
-                              LINE_R, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END,
-                              VPRE, VS, VT, beta, far_end_voltage, ladder_share)
+from model.parameters import (BOOST_CODE, BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START,
+                              LAMBDA, LINE_R, MIDDLE_CODE, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW,
+                              SCAN_W, SLEW_END, UPPER_CODE, VPRE, VS, VT, beta, far_end_voltage, ladder_share)
 
 STEP = 1e-9
-FINE_CODE = 128
 
 
 def overdrive(vgs):
@@ -28,20 +27,22 @@ def scan_gate(t):
 
 
 def level_at(t, codes):
-    """Gm's level for each code at time t: coarse below code 128, else coarse, settling, fine."""
-    high = codes >= FINE_CODE
+    """Gm's level for each code at time t: coarse below code 256, coarse then settling below
+    512, else coarse, settling and fine."""
     if t < SLEW_END:
-        step = "coarse"
-    elif t < FINE_START:
-        step = "settling"
-    else:
-        step = "fine"
-    return np.where(high, step, "coarse")
+        return np.full(codes.shape, "coarse")
+    upper = "settling" if t < FINE_START else "fine"
+    return np.where(codes >= UPPER_CODE, upper, np.where(codes >= MIDDLE_CODE, "settling", "coarse"))
+
+
+def balance_level(codes):
+    """The level each code's balance ends at, which is the level its program step ends at."""
+    return level_at(READ_TIME, codes)
 
 
 def dac_current(t, codes, i_dac_per_code):
-    """Codes below 128 run at eight times their current for the first 40 cycles."""
-    boosted = (codes < FINE_CODE) & (t < BOOST_CYCLES * CLOCK)
+    """Codes below 128 run at eight times their current for the first cycles."""
+    boosted = (codes < BOOST_CODE) & (t < BOOST_CYCLES * CLOCK)
     return np.where(boosted, BOOST_FACTOR * codes, codes) * i_dac_per_code
 
 
@@ -60,7 +61,19 @@ def program_step(parameters, codes=None, record=False):
     share = ladder_share(p.icol)
     i_per_code = p.i_dac / p.code
     sink_step = p.gm_sink * p.cb_step
-    offset = p.gm["fine"].balanced_input(p.cb_voltage)
+    ends = balance_level(codes)
+    offset = np.zeros_like(codes)
+    for name, level in p.gm.items():
+        offset = np.where(ends == name, level.balanced_input(p.cb_voltage), offset)
+    low = codes < UPPER_CODE
+    if low.any() and not p.sense_currents_low and not p.r_ns_low:
+        raise ValueError("codes below the upper range need the sense path with R_ns doubled")
+    omega = np.where(low, p.sense_omega_low, p.sense_omega)
+    zeta = np.where(low, p.sense_zeta_low, p.sense_zeta)
+
+    def sense(excess):
+        return np.where(low, p.sense_static(excess, low=True), p.sense_static(excess))
+
     c_line = p.c_dataline + p.c_gm_output
 
     # Gm's output held Cb's voltage until the balance switch opened, and shares that charge
@@ -68,7 +81,7 @@ def program_step(parameters, codes=None, record=False):
     start = (p.c_dataline * VPRE + p.c_gm_output * p.cb_voltage + p.start_charge) / c_line
     dl = np.full_like(codes, start)
     gate = np.full_like(codes, VPRE)
-    ns = np.full_like(codes, float(p.sense_static(-sink_step)))
+    ns = sense(np.full_like(codes, -sink_step))
     slope = np.zeros_like(codes)
     trace = []
 
@@ -88,12 +101,11 @@ def program_step(parameters, codes=None, record=False):
         drain = tft(b_pixel, far_end_voltage(p.icol, 0.0), gate, 0.0)
         scan = tft(b_scan, far_end, scan_gate(t), gate)
         excess = dac_current(t, codes, i_per_code) - drain * (1 - share) - sink_step
-        w, z = p.sense_omega, p.sense_zeta
         return np.array([
             (i_gm - scan) / c_line,
             scan / C_PIXEL,
             slope,
-            w * w * (p.sense_static(excess) - ns) - 2 * z * w * slope,
+            omega * omega * (sense(excess) - ns) - 2 * zeta * omega * slope,
         ]), drain, scan
 
     state = np.array([dl, gate, ns, slope])

@@ -3,8 +3,9 @@
 // address length and starts one counter that runs through reset, regulate,
 // balance and program, and every phase is a comparison on the next count.
 // Each phase leaves a flop in true and complement, so the switches and
-// their dummies see glitch-free edges. rst_n returns all of them to idle and
-// makes the next line regulate 3 us longer.
+// their dummies see glitch-free edges. The code also picks Gm's levels and
+// the range of R_ns for the whole line. rst_n returns every phase to idle
+// and makes the next line regulate 3 us longer.
 
 `timescale 1ns/1ps
 
@@ -43,6 +44,8 @@ module sequencer (
     output logic       gm_m_b,
     output logic       gm_f,
     output logic       gm_f_b,
+    output logic       upper,
+    output logic       upper_b,
     output logic [9:0] bits,
     output logic [9:0] bits_b
 );
@@ -52,9 +55,12 @@ module sequencer (
     localparam int PROGRAM_START = 92;
 
     // Codes below 128 open the program step at eight times their current, because
-    // 10 nA alone puts only 2 mV on ns and Gm would take most of a long line to lift
-    // the data line from vpre to the pixel's threshold.
-    localparam int BOOST_CYCLES = 40;
+    // 10 nA alone puts only 3 mV on ns and Gm would take most of a long line to lift
+    // the data line from vpre to the pixel's threshold. A short line ends the boost
+    // sooner, because it has only 1.5 us left to settle and the boosted loop would
+    // carry a low-mobility pixel well past its code.
+    localparam int LONG_BOOST = 40;
+    localparam int SHORT_BOOST = 12;
 
     // The first line after reset holds its count at the first regulate cycle for
     // 60 more cycles (3 us). At power-up Cst2 leaves Mreg's gate at vdda, and Reg
@@ -123,7 +129,9 @@ module sequencer (
     end
 
     // Phase decode
-    logic        code_high;
+    logic        code_top;
+    logic        code_mid;
+    logic        code_low;
     logic        program_window;
     logic        drive_window;
     logic        fine_window;
@@ -135,16 +143,20 @@ module sequencer (
     logic [13:0] decoded;
     logic [13:0] phase;
 
-    assign code_high = code >= 10'd128;
+    // Levels by code range: from 512 the settling and fine levels, from 256 the
+    // settling level, below 256 the coarse level alone. R_ns is doubled below 512.
+    assign code_top = code[9];
+    assign code_mid = code[9:8] == 2'b01;
+    assign code_low = code < 10'd256;
     assign program_window = next >= 9'(PROGRAM_START) && next < program_end;
     assign drive_window = next >= 9'(PROGRAM_START) && next < program_end + 9'd6;
     assign fine_window = next >= program_end - 9'd20 && next < program_end + 9'd6;
     assign slew_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + 20);
-    assign boost_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + BOOST_CYCLES);
-    assign drive_code = boost_window && !code_high ? {code[6:0], 3'b000} : code;
+    assign boost_window = next >= 9'(PROGRAM_START)
+        && next < (long_line ? 9'(PROGRAM_START + LONG_BOOST) : 9'(PROGRAM_START + SHORT_BOOST));
+    assign drive_code = boost_window && code < 10'd128 ? {code[6:0], 3'b000} : code;
     // Balance ends at the level that the program step ends at, because Gm's
     // offset moves with its level and a change between the two reaches the pixel.
-    // Codes below 128 program at the coarse level alone, so they balance there.
     assign coarse_balance = next >= 9'd46 && next <= 9'd69;
     assign fine_balance = next >= 9'd70 && next <= 9'd89;
 
@@ -161,12 +173,14 @@ module sequencer (
             coarse_balance || fine_balance,                             // bal
             drive_window,                                               // prog
             drive_window,                                               // trim
-            (!code_high && (coarse_balance || fine_balance))
-                || (drive_window && (!code_high || slew_window)),       // gm_c
-            (code_high && coarse_balance)
-                || (drive_window && code_high && !slew_window && !fine_window), // gm_m
-            (code_high && fine_balance)
-                || (drive_window && code_high && fine_window)           // gm_f
+            (code_low && (coarse_balance || fine_balance))
+                || (code_mid && coarse_balance)
+                || (drive_window && (code_low || slew_window)),         // gm_c
+            (code_top && coarse_balance) || (code_mid && fine_balance)
+                || (drive_window && code_mid && !slew_window)
+                || (drive_window && code_top && !slew_window && !fine_window), // gm_m
+            (code_top && fine_balance)
+                || (drive_window && code_top && fine_window)            // gm_f
         };
         phase = next_active ? decoded : IDLE;
     end
@@ -178,6 +192,8 @@ module sequencer (
              sense, bal, prog, trim, gm_c, gm_m, gm_f} <= IDLE;
             {scan_b, pre_b, cbpre_b, reg_switch_b, byp_b, ref_switch_b, park_b,
              sense_b, bal_b, prog_b, trim_b, gm_c_b, gm_m_b, gm_f_b} <= ~IDLE;
+            upper <= 1'b0;
+            upper_b <= 1'b1;
             bits <= 10'd0;
             bits_b <= 10'h3ff;
         end else begin
@@ -185,6 +201,8 @@ module sequencer (
              sense, bal, prog, trim, gm_c, gm_m, gm_f} <= phase;
             {scan_b, pre_b, cbpre_b, reg_switch_b, byp_b, ref_switch_b, park_b,
              sense_b, bal_b, prog_b, trim_b, gm_c_b, gm_m_b, gm_f_b} <= ~phase;
+            upper <= start ? data[9] : upper;
+            upper_b <= start ? !data[9] : upper_b;
             bits <= next_active && drive_window ? drive_code : 10'd0;
             bits_b <= next_active && drive_window ? ~drive_code : 10'h3ff;
         end

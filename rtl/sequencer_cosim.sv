@@ -22,6 +22,7 @@ module sequencer_cosim (
     output logic       gm_c,
     output logic       gm_m,
     output logic       gm_f,
+    output logic       upper,
     output logic [9:0] bits
 );
 
@@ -61,6 +62,7 @@ module sequencer_cosim (
     logic       gm_c_b;
     logic       gm_m_b;
     logic       gm_f_b;
+    logic       upper_b;
     logic [9:0] bits_b;
 
     sequencer core (.*, .rst_n(core_rst_n));

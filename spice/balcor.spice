@@ -4,9 +4,10 @@
 + p_scan p_pre p_pre_b p_cbpre p_cbpre_b p_reg p_reg_b p_byp
 + p_byp_b p_ref p_ref_b p_park p_park_b p_sense p_sense_b p_bal
 + p_bal_b p_prog p_prog_b p_trim p_trim_b p_gm_c p_gm_c_b p_gm_m
-+ p_gm_m_b p_gm_f p_gm_f_b p_bits0 p_bits0_b p_bits1 p_bits1_b p_bits2
-+ p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5 p_bits5_b p_bits6
-+ p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9 p_bits9_b
++ p_gm_m_b p_gm_f p_gm_f_b p_upper p_upper_b p_bits0 p_bits0_b p_bits1
++ p_bits1_b p_bits2 p_bits2_b p_bits3 p_bits3_b p_bits4 p_bits4_b p_bits5
++ p_bits5_b p_bits6 p_bits6_b p_bits7 p_bits7_b p_bits8 p_bits8_b p_bits9
++ p_bits9_b
 
 * scan window to the panel gate driver
 xbscan scan p_scan vddl vss sg13g2_buf_1
@@ -51,6 +52,9 @@ xls_gm_m l_gm_m l_gm_m_b h_gm_m h_gm_m_b vdda vss level_shifter
 xb_gm_f l_gm_f p_gm_f vddl vss sg13g2_buf_1
 xb_gm_f_b l_gm_f_b p_gm_f_b vddl vss sg13g2_buf_1
 xls_gm_f l_gm_f l_gm_f_b h_gm_f h_gm_f_b vdda vss level_shifter
+xb_upper l_upper p_upper vddl vss sg13g2_buf_1
+xb_upper_b l_upper_b p_upper_b vddl vss sg13g2_buf_1
+xls_upper l_upper l_upper_b h_upper h_upper_b vdda vss level_shifter
 xb_bits0 l_bits0 p_bits0 vddl vss sg13g2_buf_1
 xb_bits0_b l_bits0_b p_bits0_b vddl vss sg13g2_buf_1
 xls_bits0 l_bits0 l_bits0_b h_bits0 h_bits0_b vdda vss level_shifter
@@ -88,7 +92,7 @@ xcore vdda vss ibias vcol vpre nc nc ns ns dl rego rego
 + h_cbpre h_cbpre_b h_reg h_reg_b h_byp h_byp_b h_ref h_ref_b
 + h_park h_park_b h_sense h_sense_b h_bal h_bal_b h_prog h_prog_b
 + h_trim h_trim_b h_gm_c h_gm_c_b h_gm_m h_gm_m_b h_gm_f h_gm_f_b
-+ h_bits0 h_bits0_b h_bits1 h_bits1_b h_bits2 h_bits2_b h_bits3 h_bits3_b
++ h_upper h_upper_b h_bits0 h_bits0_b h_bits1 h_bits1_b h_bits2 h_bits2_b h_bits3 h_bits3_b
 + h_bits4 h_bits4_b h_bits5 h_bits5_b h_bits6 h_bits6_b h_bits7 h_bits7_b
 + h_bits8 h_bits8_b h_bits9 h_bits9_b
 + balcor_core

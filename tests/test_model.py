@@ -4,6 +4,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import loop, noise, parameters
@@ -12,7 +13,7 @@ from model.parameters import GM_OUTPUT
 from model.parameters import GmLevel, Parameters
 from balcor.measure import MeasurementError
 from model.simulation import SimulationError, check_log, figures
-from model.transient import program_step
+from model.transient import level_at, program_step
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -117,6 +118,24 @@ def test_half_the_fine_gm_settles_later_at_low_mobility():
     levels = dict(typical().gm, fine=GmLevel(11e-6, 4.2e-6, 1e-9))
     half = float(program_step(typical(mobility=3.0, gm=levels))[0])
     assert half < full
+
+
+def test_levels_follow_the_code_range():
+    codes = np.array([100, 300, 600])
+    assert list(level_at(0.5e-6, codes)) == ["coarse", "coarse", "coarse"]
+    assert list(level_at(2e-6, codes)) == ["coarse", "settling", "settling"]
+    assert list(level_at(3e-6, codes)) == ["coarse", "settling", "fine"]
+
+
+def test_codes_below_512_take_the_doubled_range():
+    codes = np.array([300.0, 600.0])
+    with pytest.raises(ValueError):
+        program_step(typical(), codes)
+    weak = program_step(typical(r_ns_low=10e3, sense_omega_low=3e7, sense_zeta_low=0.75), codes)
+    doubled = program_step(typical(r_ns_low=320e3, sense_omega_low=3e7, sense_zeta_low=0.75), codes)
+    assert doubled[0] == pytest.approx(300e-9, rel=0.02)
+    assert weak[0] < 0.9 * 300e-9
+    assert weak[1] == pytest.approx(doubled[1], rel=1e-6) == pytest.approx(600e-9, rel=0.02)
 
 
 # Readings

@@ -23,18 +23,21 @@ LATENCY_LIMIT = CLOCK / 2
 SHORT_PROGRAM = 70
 LONG_PROGRAM = 310
 
-# Codes below 128 run at eight times their value for the first 40 program cycles
-BOOST_CYCLES = 40
+# Codes below 128 run at eight times their value for the first 12 program cycles of a
+# short line and the first 40 of a long one
+SHORT_BOOST = 12
+LONG_BOOST = 40
 BOOST_FACTOR = 8
 
 # The first line after reset stays 60 more cycles at the first regulate cycle
 FIRST_EXTRA = 60
 STRETCH_AT = 11
 
-# Two lines: a short one at code 1000, the first after reset, and a long one at code 10
-LINES = [(10, False, 1000), (250, True, 10)]
-DATA_CHANGE = 5e-6
-STOP = 34e-6
+# Three lines: a short one at code 1000, the first after reset, a long one at code 10
+# and a short one at code 300
+LINES = [(10, False, 1000), (250, True, 10), (665, False, 300)]
+DATA_CHANGES = (5e-6, 30e-6)
+STOP = 43e-6
 
 
 def read_wrdata(path, names):
@@ -93,18 +96,21 @@ def line_edges(code, long, first=False):
     """Rising and falling cycles of the checked outputs, from the line table."""
     program = LONG_PROGRAM if long else SHORT_PROGRAM
     release = 98 + program
-    high = code >= 128
+    levels = {
+        "top": {"p_gm_c": ([92], [112]), "p_gm_m": ([46, 112], [70, 72 + program]),
+                "p_gm_f": ([70, 72 + program], [90, release])},
+        "mid": {"p_gm_c": ([46, 92], [70, 112]), "p_gm_m": ([70, 112], [90, release]), "p_gm_f": ([], [])},
+        "low": {"p_gm_c": ([46, 92], [90, release]), "p_gm_m": ([], []), "p_gm_f": ([], [])},
+    }
     edges = {
         "p_scan": ([0, 92], [10, 92 + program]),
         "p_scan_b": ([10, 92 + program], [0, 92]),
         "p_prog": ([92], [release]),
         "p_reg": ([101 + program], [43]),
-        "p_gm_c": ([92], [112]) if high else ([46, 92], [90, release]),
-        "p_gm_m": ([46, 112], [70, 72 + program]) if high else ([], []),
-        "p_gm_f": ([70, 72 + program], [90, release]) if high else ([], []),
+        **levels["top" if code >= 512 else "mid" if code >= 256 else "low"],
     }
-    boost = code if high else code * BOOST_FACTOR
-    boost_end = 92 + BOOST_CYCLES
+    boost = code if code >= 128 else code * BOOST_FACTOR
+    boost_end = 92 + (LONG_BOOST if long else SHORT_BOOST)
     for bit in range(10):
         during, after = boost >> bit & 1, code >> bit & 1
         if during and after:
@@ -126,12 +132,18 @@ def line_edges(code, long, first=False):
 
 
 def expected_edges():
-    expected = {}
+    """Every line's edges, and the range phase, which moves only where a line changes range."""
+    expected = {"p_upper": ([], []), "p_upper_b": ([], [])}
+    upper = False
     for number, (start, long, code) in enumerate(LINES):
         for name, (rising, falling) in line_edges(code, long, first=number == 0).items():
             both = expected.setdefault(name, ([], []))
             both[0].extend(clock_edge(start + cycle) for cycle in rising)
             both[1].extend(clock_edge(start + cycle) for cycle in falling)
+        if (code >= 512) != upper:
+            upper = code >= 512
+            expected["p_upper"][0 if upper else 1].append(clock_edge(start))
+            expected["p_upper_b"][1 if upper else 0].append(clock_edge(start))
     return expected
 
 
@@ -143,9 +155,16 @@ def step(before, after, moment):
     return pwl([(0, before), (moment, before), (moment + EDGE, after)])
 
 
+def steps(levels):
+    """A level for each line, changed at DATA_CHANGES between lines."""
+    points = [(0, levels[0])]
+    for moment, before, after in zip(DATA_CHANGES, levels, levels[1:]):
+        points += [(moment, before), (moment + EDGE, after)]
+    return pwl(points)
+
+
 def write_deck(folder, fragment):
-    """Bench deck around the fragment: reset, then two line pulses between clock edges."""
-    first, second = LINES
+    """Bench deck around the fragment: reset, then the line pulses between clock edges."""
     line_points = [(0, 0)]
     for start, _, _ in LINES:
         rise = clock_edge(start) - CLOCK / 2
@@ -154,12 +173,10 @@ def write_deck(folder, fragment):
     sources = [
         f"vrst_n rst_n 0 {step(0, VDDL, 200e-9)}",
         f"vline line 0 {pwl(line_points)}",
-        f"vaddr_long addr_long 0 {step(VDDL * first[1], VDDL * second[1], DATA_CHANGE)}",
+        f"vaddr_long addr_long 0 {steps([VDDL * long for _, long, _ in LINES])}",
     ]
     for bit in range(10):
-        before = VDDL * (first[2] >> bit & 1)
-        after = VDDL * (second[2] >> bit & 1)
-        sources.append(f"vdata{bit} data{bit} 0 {step(before, after, DATA_CHANGE)}")
+        sources.append(f"vdata{bit} data{bit} 0 {steps([VDDL * (code >> bit & 1) for _, _, code in LINES])}")
 
     probes = sorted(set(expected_edges()) | {"p_pre", "p_park", "p_cbpre_b", "p_reg_b", "p_prog_b"})
     deck = "\n".join([
@@ -263,6 +280,15 @@ def test_table_boosts_low_codes_only():
     high = line_edges(1000, False)
     assert high["p_bits3"] == ([92], [168])
     assert high["p_bits0"] == ([], [])
+
+    short = line_edges(10, False)
+    assert short["p_bits4"] == ([92], [104]) and short["p_bits1"] == ([104], [168])
+
+
+def test_table_levels_follow_the_code_range():
+    assert line_edges(300, False)["p_gm_m"] == ([70, 112], [90, 168])
+    assert line_edges(255, False)["p_gm_c"] == ([46, 92], [90, 168])
+    assert line_edges(512, False)["p_gm_f"] == ([70, 142], [90, 168])
 
 
 def test_wrdata_reader_and_crossings():

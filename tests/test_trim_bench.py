@@ -26,6 +26,7 @@ def test_short_line_schedule():
     assert schedule["gm_c"] == [(46, 90), (92, 168)]
     assert schedule["gm_m"] == []
     assert schedule["gm_f"] == []
+    assert schedule["upper"] == []
 
 
 def test_high_codes_step_gm_down_late():
@@ -34,6 +35,17 @@ def test_high_codes_step_gm_down_late():
     assert schedule["gm_c"] == [(92, 112)]
     assert schedule["gm_m"] == [(46, 70), (112, 382)]
     assert schedule["gm_f"] == [(70, 90), (382, 408)]
+    assert schedule["upper"] == [(0, 412)]
+
+
+def test_middle_codes_end_at_the_settling_level():
+    for code in (256, 511):
+        schedule = bench.line_schedule(70, code)
+        assert schedule["gm_c"] == [(46, 70), (92, 112)]
+        assert schedule["gm_m"] == [(70, 90), (112, 168)]
+        assert schedule["gm_f"] == [] and schedule["upper"] == []
+    assert bench.line_schedule(70, 255)["gm_c"] == [(46, 90), (92, 168)]
+    assert bench.line_schedule(70, 512)["upper"] == [(0, 172)]
 
 
 @pytest.mark.parametrize("cycles, code", [(0, 0), (70, 1024), (70, -1), (70.0, 0), (True, 0)])
@@ -71,10 +83,10 @@ def test_session_offsets_lines_and_bits():
     assert period == 181
     settle = bench.SETTLE
     assert shared["prog"] == [(settle + 96, settle + 172), (settle + period + 96, settle + period + 172)]
-    assert bits["mu30", 0] == [(settle + period + 136, settle + period + 172)]
-    assert bits["mu30", 3] == [(settle + period + 96, settle + period + 136)]
-    assert bits["mu3", 1] == [(settle + 136, settle + 172)]
-    assert bits["mu3", 4] == [(settle + 96, settle + 136)]
+    assert bits["mu30", 0] == [(settle + period + 108, settle + period + 172)]
+    assert bits["mu30", 3] == [(settle + period + 96, settle + period + 108)]
+    assert bits["mu3", 1] == [(settle + 108, settle + 172)]
+    assert bits["mu3", 4] == [(settle + 96, settle + 108)]
     assert bits["mu3", 0] == [] and bits["mu30", 1] == [] and bits["mu30", 4] == []
 
 
@@ -86,10 +98,10 @@ def test_bit_intervals_boost_low_codes():
     assert bench.bit_intervals(310, 10, 3) == [(132, 408)]
     assert bench.bit_intervals(310, 10, 0) == []
 
-    # a bit set in both codes stays on through the whole step
+    # a short line boosts for 12 cycles; a bit set in both codes stays on through the whole step
     assert bench.bit_intervals(70, 9, 3) == [(92, 168)]
-    assert bench.bit_intervals(70, 9, 6) == [(92, 132)]
-    assert bench.bit_intervals(70, 9, 0) == [(132, 168)]
+    assert bench.bit_intervals(70, 9, 6) == [(92, 104)]
+    assert bench.bit_intervals(70, 9, 0) == [(104, 168)]
 
 
 def test_bit_intervals_high_codes_have_no_boost():
@@ -97,7 +109,7 @@ def test_bit_intervals_high_codes_have_no_boost():
     assert bench.bit_intervals(70, 200, 7) == [(92, 168)]
     assert bench.bit_intervals(70, 200, 0) == []
     assert bench.bit_intervals(70, 128, 7) == [(92, 168)]
-    assert bench.bit_intervals(70, 127, 0) == [(132, 168)]
+    assert bench.bit_intervals(70, 127, 0) == [(104, 168)]
 
 
 @pytest.mark.parametrize("cycles, code, bit", [(70, 10, 10), (70, 10, -1), (70, 1024, 0), (0, 10, 0)])
@@ -106,7 +118,8 @@ def test_bad_bit_intervals_raise(cycles, code, bit):
         bench.bit_intervals(cycles, code, bit)
 
 
-@pytest.mark.parametrize("codes", [[], [{"mu30": 10, "mu3": 200}], [{"mu30": 0, "mu3": 0}, {"mu30": 0}], [{}]])
+@pytest.mark.parametrize("codes", [[], [{"mu30": 10, "mu3": 300}], [{"mu30": 300, "mu3": 600}], [{"mu30": 0, "mu3": 0}, {"mu30": 0}],
+                                   [{}]])
 def test_bad_session_raises(codes):
     with pytest.raises(MeasurementError):
         bench.session_intervals(70, codes)
@@ -353,7 +366,7 @@ def test_slope_window_opens_after_the_boost():
     assert bench.slope_window(1) == (134, 160)
     assert bench.slope_window(127) == (134, 160)
     assert bench.slope_window(128) == (120, 160)
-    assert bench.BOOSTED_SLOPE_WINDOW[0] > 92 + bench.BOOST_CYCLES
+    assert bench.BOOSTED_SLOPE_WINDOW[0] > 92 + bench.SHORT_BOOST
     with pytest.raises(MeasurementError):
         bench.slope_window(1024)
 

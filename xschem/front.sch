@@ -47,6 +47,7 @@ C {ipin.sym} 100 860 0 0 {name=p39 lab=gm_m}
 C {ipin.sym} 100 880 0 0 {name=p40 lab=gm_m_b}
 C {ipin.sym} 100 900 0 0 {name=p41 lab=gm_f}
 C {ipin.sym} 100 920 0 0 {name=p42 lab=gm_f_b}
+C {ipin.sym} 100 940 0 0 {name=p45 lab=upper}
 C {iopin.sym} 100 0 0 1 {name=p43 lab=vdda}
 C {iopin.sym} 100 1180 0 1 {name=p44 lab=vss}
 C {xschem/front_sense.sym} 700 120 0 0 {name=xsense}
@@ -155,6 +156,7 @@ C {lab_pin.sym} 680 410 0 0 {name=l64 lab=sense}
 C {lab_pin.sym} 680 430 0 0 {name=l65 lab=sense_b}
 C {lab_pin.sym} 680 450 0 0 {name=l66 lab=cbpre}
 C {lab_pin.sym} 680 470 0 0 {name=l67 lab=cbpre_b}
+C {lab_pin.sym} 680 490 0 0 {name=l70 lab=upper}
 C {lab_wire.sym} 960 400 0 0 {name=l68 lab=mbg}
 C {lab_wire.sym} 2020 800 0 0 {name=l69 lab=kcg}
 N 100 0 120 0 {}

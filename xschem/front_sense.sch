@@ -35,6 +35,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 820 410 0 0 {name=DDIO l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1130 680 0 0 {name=MB1 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1150 790 0 0 {name=RB w=2u l=117u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1310 620 0 0 {name=RNS w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1310 730 0 0 {name=RNS2 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1390 730 0 0 {name=SWNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1370 730 0 0 {name=l40 lab=upper}
+C {lab_pin.sym} 1410 730 0 1 {name=l41 lab=vss}
+C {ipin.sym} 20 480 0 0 {name=p20 lab=upper}
+C {lab_wire.sym} 1360 700 0 0 {name=l42 lab=nsr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 120 0 1 {name=MPS0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 310 120 0 0 {name=MPS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 680 0 1 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -67,10 +73,18 @@ bias, eight
 times MB0} 1100 720 0 1 0.2 0.2 {}
 C {lab_pin.sym} 1150 680 0 1 {name=l3 lab=vss}
 T {RNS 0.5u/385u
-200 kOhm sense
+165 kOhm sense
 resistance, rppd because
 rhigh moved ns by 0.35 V
-over the corners} 1325 605 0 0 0.2 0.2 {}
+over the corners} 1325 590 0 0 0.2 0.2 {}
+T {RNS2 0.5u/385u
+doubles R_ns below
+code 512, where the
+loop is slow} 1325 780 0 0 0.2 0.2 {}
+T {SWNS 2u/0.45u
+shorts RNS2 from
+code 512, set for
+the whole line} 1430 745 0 0 0.2 0.2 {}
 T {RZ 0.5u/38u
 20 kOhm zero for
 60 deg at Icol
@@ -252,8 +266,12 @@ N 1230 560 1310 560 {}
 N 1230 900 1310 900 {}
 N 1310 560 1310 590 {}
 N 1310 560 1430 560 {}
-N 1310 650 1310 900 {}
-N 1310 900 1530 900 {}
+N 1310 650 1310 700 {}
+N 1310 700 1410 700 {}
+N 1310 760 1310 900 {}
+N 1410 760 1410 900 {}
+N 1310 900 1410 900 {}
+N 1410 900 1530 900 {}
 N 1330 0 1330 70 {}
 N 1330 0 2400 0 {}
 N 1330 130 1330 160 {}

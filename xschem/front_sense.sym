@@ -50,6 +50,9 @@ T {cbpre} 5 324 0 0 0.2 0.2 {}
 B 5 -22.5 347.5 -17.5 352.5 {name=cbpre_b dir=in}
 L 4 -20 350 0 350 {}
 T {cbpre_b} 5 344 0 0 0.2 0.2 {}
+B 5 -22.5 367.5 -17.5 372.5 {name=upper dir=in}
+L 4 -20 370 0 370 {}
+T {upper} 5 364 0 0 0.2 0.2 {}
 B 5 217.5 37.5 222.5 42.5 {name=nc dir=inout}
 L 4 200 40 220 40 {}
 T {nc} 195 34 0 1 0.2 0.2 {}

@@ -17,7 +17,7 @@ C {sg13g2_pr/rppd.sym} 140 450 0 0 {name=RDKR w=5u l=192u model=rppd body=vss sp
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 100 0 0 {name=MPS5 l=2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 340 0 0 {name=MKD1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 460 0 0 {name=MKD2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 580 300 0 0 {name=CB model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 580 300 0 0 {name=CB model=cap_cmim w=73u l=73u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 460 0 0 {name=MSK l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 840 580 0 0 {name=RDK w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 340 0 1 {name=MKC l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
@@ -35,10 +35,10 @@ T {DCBP 0.5u/0.45u
 dummy} 420 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 250 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l4 lab=cbpre_b}
-T {CB 51.6u x 51.6u
-4 pF, kT/C times
-sink gm stays near
-0.1 nA} 600 290 0 0 0.2 0.2 {}
+T {CB 73u x 73u
+8 pF, keeps the
+balancing loop at 55
+deg with R_ns doubled} 600 290 0 0 0.2 0.2 {}
 T {MSK 1u/5u
 long device in
 strong inversion

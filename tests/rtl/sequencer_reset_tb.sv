@@ -13,7 +13,7 @@ module sequencer_reset_tb;
     logic scan, scan_b, pre, pre_b, cbpre, cbpre_b, reg_switch, reg_switch_b;
     logic byp, byp_b, ref_switch, ref_switch_b, park, park_b, sense, sense_b;
     logic bal, bal_b, prog, prog_b, trim, trim_b;
-    logic gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b;
+    logic gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b, upper, upper_b;
     logic [9:0] bits, bits_b;
 
     sequencer dut (.*);
@@ -21,13 +21,13 @@ module sequencer_reset_tb;
     int unknown_outputs = 0;
 
     task automatic sample();
-        logic [47:0] outputs;
+        logic [49:0] outputs;
 
         outputs = {scan, scan_b, pre, pre_b, cbpre, cbpre_b, reg_switch, reg_switch_b,
                    byp, byp_b, ref_switch, ref_switch_b, park, park_b, sense, sense_b,
                    bal, bal_b, prog, prog_b, trim, trim_b,
-                   gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b, bits, bits_b};
-        for (int index = 0; index < 48; index++)
+                   gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b, upper, upper_b, bits, bits_b};
+        for (int index = 0; index < 50; index++)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown_outputs++;
     endtask
 

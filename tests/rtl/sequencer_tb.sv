@@ -13,7 +13,7 @@ module sequencer_tb;
     logic scan, scan_b, pre, pre_b, cbpre, cbpre_b, reg_switch, reg_switch_b;
     logic byp, byp_b, ref_switch, ref_switch_b, park, park_b, sense, sense_b;
     logic bal, bal_b, prog, prog_b, trim, trim_b;
-    logic gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b;
+    logic gm_c, gm_c_b, gm_m, gm_m_b, gm_f, gm_f_b, upper, upper_b;
     logic [9:0] bits, bits_b;
 
     sequencer dut (.*);
@@ -31,12 +31,13 @@ module sequencer_tb;
     bit model_line_last = 1'b1;
     bit model_first = 1'b1;
     bit model_stretched = 1'b0;
+    bit model_upper = 1'b0;
     int lines_short = 0;
     int lines_long = 0;
 
     typedef struct packed {
         logic       scan, pre, cbpre, reg_switch, byp, ref_switch, park;
-        logic       sense, bal, prog, trim, gm_c, gm_m, gm_f;
+        logic       sense, bal, prog, trim, gm_c, gm_m, gm_f, upper;
         logic [9:0] bits;
     } outputs_t;
 
@@ -51,6 +52,7 @@ module sequencer_tb;
         want.reg_switch = 1;
         want.ref_switch = 1;
         want.park = 1;
+        want.upper = model_upper;
 
         if (model_busy) begin
             span = model_long ? 310 : 70;
@@ -65,7 +67,11 @@ module sequencer_tb;
             if (cycle >= 45) want.sense = 1;
             if (cycle >= 46 && cycle <= 89) begin
                 want.bal = 1;
-                if (model_code < 128) want.gm_c = 1;
+                if (model_code < 256) want.gm_c = 1;
+                else if (model_code < 512) begin
+                    if (cycle < 70) want.gm_c = 1;
+                    else want.gm_m = 1;
+                end
                 else if (cycle < 70) want.gm_m = 1;
                 else want.gm_f = 1;
             end
@@ -75,10 +81,10 @@ module sequencer_tb;
                 want.prog = 1;
                 want.trim = 1;
                 program_cycle = (cycle < 92 + span ? cycle : 91 + span) - 92;
-                if (model_code < 128 && cycle < 92 + 40) want.bits = 10'(model_code * 8);
+                if (model_code < 128 && cycle < 92 + (model_long ? 40 : 12)) want.bits = 10'(model_code * 8);
                 else want.bits = model_code[9:0];
-                if (model_code < 128 || program_cycle < 20) want.gm_c = 1;
-                else if (program_cycle < span - 20) want.gm_m = 1;
+                if (model_code < 256 || program_cycle < 20) want.gm_c = 1;
+                else if (model_code < 512 || program_cycle < span - 20) want.gm_m = 1;
                 else want.gm_f = 1;
             end
             if (cycle >= 99 + span) want.sense = 0;
@@ -88,11 +94,11 @@ module sequencer_tb;
     endfunction
 
     function automatic string output_name(int index, bit complement);
-        string names [14] = '{"scan", "pre", "cbpre", "reg_switch", "byp", "ref_switch", "park",
-                              "sense", "bal", "prog", "trim", "gm_c", "gm_m", "gm_f"};
+        string names [15] = '{"scan", "pre", "cbpre", "reg_switch", "byp", "ref_switch", "park",
+                              "sense", "bal", "prog", "trim", "gm_c", "gm_m", "gm_f", "upper"};
         string suffix = complement ? "_b" : "";
-        if (index < 14) return {names[index], suffix};
-        return $sformatf("bits%s[%0d]", suffix, 23 - index);
+        if (index < 15) return {names[index], suffix};
+        return $sformatf("bits%s[%0d]", suffix, 24 - index);
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
@@ -100,6 +106,7 @@ module sequencer_tb;
             model_busy = 1'b0;
             model_line_last = 1'b1;
             model_first = 1'b1;
+            model_upper = 1'b0;
         end else begin
             if (model_busy) begin
                 model_cycle++;
@@ -110,6 +117,7 @@ module sequencer_tb;
                 model_cycle = 0;
                 model_long = addr_long;
                 model_code = data;
+                model_upper = data >= 512;
                 model_stretched = model_first;
                 model_first = 1'b0;
                 if (addr_long) lines_long++; else lines_short++;
@@ -124,28 +132,28 @@ module sequencer_tb;
     int scan_cycles = 0;
 
     task automatic compare();
-        logic [23:0] want, got, got_b;
+        logic [24:0] want, got, got_b;
         int index;
 
         want = expected_outputs();
         got = {scan, pre, cbpre, reg_switch, byp, ref_switch, park,
-               sense, bal, prog, trim, gm_c, gm_m, gm_f, bits};
+               sense, bal, prog, trim, gm_c, gm_m, gm_f, upper, bits};
         got_b = {scan_b, pre_b, cbpre_b, reg_switch_b, byp_b, ref_switch_b, park_b,
-                 sense_b, bal_b, prog_b, trim_b, gm_c_b, gm_m_b, gm_f_b, bits_b};
+                 sense_b, bal_b, prog_b, trim_b, gm_c_b, gm_m_b, gm_f_b, upper_b, bits_b};
 
-        for (index = 0; index < 24; index++) begin
-            if (got[23 - index] !== want[23 - index]) begin
+        for (index = 0; index < 25; index++) begin
+            if (got[24 - index] !== want[24 - index]) begin
                 failures++;
                 if (reported++ < 20)
                     $display("mismatch: %s is %b, expected %b, at %t (line cycle %0d)",
-                             output_name(index, 0), got[23 - index], want[23 - index],
+                             output_name(index, 0), got[24 - index], want[24 - index],
                              $realtime, model_cycle);
             end
-            if (got_b[23 - index] !== ~want[23 - index]) begin
+            if (got_b[24 - index] !== ~want[24 - index]) begin
                 failures++;
                 if (reported++ < 20)
                     $display("mismatch: %s is %b, expected %b, at %t (line cycle %0d)",
-                             output_name(index, 1), got_b[23 - index], ~want[23 - index],
+                             output_name(index, 1), got_b[24 - index], ~want[24 - index],
                              $realtime, model_cycle);
             end
         end
