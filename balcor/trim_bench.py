@@ -22,13 +22,14 @@ TAIL = 5
 SLOPE_WINDOW = (120, 160)
 RELTOL = 1e-5
 
-# Codes below 128 run at eight times their current for the first 12 cycles of a short
-# program step and the first 40 of a long one, so a short line at such a code is read
-# from cycle 134, well after the boost.
+# Codes below 128 run at eight times their current, and codes from 128 to 255 at four
+# times, for the first 12 cycles of a short program step and the first 40 of a long
+# one, so a short line at such a code is read from cycle 134, well after the boost.
 BOOSTED_SLOPE_WINDOW = (134, 160)
 SHORT_BOOST = 12
 LONG_BOOST = 40
 BOOST_FACTOR = 8
+BOOST_FACTOR_MID = 4
 
 # Msens is parked as a diode up to cycle 43 and balanced from 46 to 89
 PARKED_CYCLE = 42
@@ -97,7 +98,7 @@ def bit_intervals(program_cycles, dac_code, bit):
     code = _code(dac_code, DAC_BITS, "dac_code")
     if not 0 <= bit < DAC_BITS:
         raise MeasurementError(f"bit must be from 0 to {DAC_BITS - 1}, not {bit!r}")
-    boost = code * BOOST_FACTOR if code < 128 else code
+    boost = code * BOOST_FACTOR if code < 128 else code * BOOST_FACTOR_MID if code < 256 else code
     end = 92 + min(LONG_BOOST if p > SHORT_PROGRAM else SHORT_BOOST, 6 + p)
     during, after = (boost >> bit) & 1, (code >> bit) & 1
     if during and after:
@@ -112,7 +113,7 @@ def bit_intervals(program_cycles, dac_code, bit):
 def slope_window(dac_code):
     """Cycles of a line's program step over which its data-line slope is read."""
     code = _code(dac_code, DAC_BITS, "dac_code")
-    return BOOSTED_SLOPE_WINDOW if 0 < code < 128 else SLOPE_WINDOW
+    return BOOSTED_SLOPE_WINDOW if 0 < code < 256 else SLOPE_WINDOW
 
 
 def line_period(program_cycles):

@@ -74,7 +74,7 @@ with both of them open.
      - A1 with its input switches and bias mirror
    * - ``front_sense``
      - ``xsense``
-     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns
+     - Mreg, RS, Rz, Cst2, hold and bypass switches, Msens with its series and park switches, Mb1 with its held bias, R_ns in two halves with SWNS
    * - ``front_gm``
      - ``xgm``
      - Gm, the two switches that set its three levels, and its bias
@@ -114,10 +114,22 @@ Sense and hold
 The column path runs down the middle: RS and Mreg from vdda into NC, then Msens
 into NS, then Mb1 and RB to vss. Mreg carries the whole column current (226 uA at
 about 0.3 V of overdrive), and RS (3 kOhm) sets its gm near 0.3 mS and its noise
-near 4kT/RS. Msens carries 44.5 uA, and its gm of about 0.5 mS puts the NC pole
-near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB (15 kOhm) degenerates it
-as far as NS allows. R_ns (200 kOhm) is rppd, because rhigh moved NS by 0.35 V
-over the corners.
+near 4kT/RS. Msens carries about 44 uA, and its gm of about 0.5 mS puts the NC
+pole near 8e7 rad/s. Mb1 sinks 40 uA, eight times MB0, and RB (15 kOhm) degenerates
+it as far as NS allows. R_ns is rppd, because rhigh moved NS by 0.35 V over the
+corners.
+
+R_ns is drawn as two equal halves, RNS and RNS2, and SWNS shorts RNS2 while
+``upper`` is high. The sequencer sets ``upper`` at the start of every line with a
+code from 512 and clears it for lower codes, so R_ns is about 165 kOhm (tt, as
+the model bench reads it through the sense path) from code 512 up and doubled
+below. The program loop's crossover is Gm times R_ns times the pixel's gm over the
+data line's 6.5 pF, and the pixel's gm falls with the square root of its current.
+With a single R_ns a low-mobility pixel at code 128 settled with a time constant
+near 1 us, too slow for the 3.5 us program step of a short line. Doubling R_ns
+below code 512 keeps that time constant near 0.6 us down to code 128 at the
+coarse level, and the upper codes keep the levels and R_ns that their noise and
+the 1 uA rows were sized for (see the sequencer's table).
 
 Mb1's gate ``mbg`` is sampled from MB0 through SWHB during cbpre, at the start
 of every line, and held on CHB (6 pF) to the end of the line. Its sampled value
@@ -168,9 +180,12 @@ Sink
 .. image:: front_sink.png
    :alt: sink sheet
 
-Cb (4 pF) holds the gate of MSK, a long device in strong inversion with RDK
+Cb (8 pF) holds the gate of MSK, a long device in strong inversion with RDK
 (100 kOhm) in its source, so the sink's gm stays near 5 uS from 0.5 to 4.5 uA and
-kT/C on Cb times that gm stays near 0.1 nA. MKC, biased near 2.1 V by the two
+kT/C on Cb times that gm stays near 0.13 nA. Cb is 8 pF rather than 4 pF, because
+the balancing loop's crossover is Gm times R_ns times the sink's gm over Cb, and
+with the coarse level and the doubled R_ns of the codes below 256 a 4 pF Cb left it
+25 degrees of margin. MKC, biased near 2.1 V by the two
 weak diodes MKD1 and MKD2, isolates the sink from NC. Its gate ``kcg`` is sampled
 through SWHK in cbpre and held on CHK (0.5 pF), so the diodes' noise does not
 reach NC in balance and program. SWHK and its dummy are PMOS, because the bias
@@ -254,7 +269,7 @@ The devices stand in six rows, from the bottom:
    * - NMOS, sink
      - Mb1, MB0 and the sink (MSKR, MKD1, MKD2, MSK, MKC)
    * - NMOS switches
-     - every NMOS switch and dummy, the held ones first, then those of the data line and gmo, then the trim bit cells, inside a substrate ring on vss
+     - every NMOS switch and dummy, the held ones first, then those of the data line and gmo, then the trim bit cells and SWNS, inside a substrate ring on vss
    * - Resistors
      - every rppd, cut into pieces of 15 to 24 um joined head to head
 
@@ -280,14 +295,14 @@ single schematic device.
      - 6 x 6 of 19.165 um
      - lower left, over the Gm and PMOS rows
    * - Cb
-     - 3 x 3 of 17.2 um
+     - 4 x 4 of 18.25 um
      - lower right
    * - Cst1
      - 2 x 2 of 18.25 um
-     - right, above Cb
+     - right, above Cb and left of it
    * - CHK
      - one unit of 18 um
-     - right, above Cst1
+     - right, beside Cst1
    * - CHB
      - 4 x 4 of 16 um
      - upper left, over the switches and resistors
@@ -303,7 +318,7 @@ below it for gates and well ties, one track for each net, reached by Metal2 stub
 A net that leaves its row runs on a Metal4 spine that crosses the channels, and
 each capacitor terminal comes down on a spine of its own. The held and
 high-impedance nets (Mreg's gate g, Cst2's plate, cb, rf, nc, ns, Msens's gate
-sg, mbg, kcg, A1's inputs and Reg's output rego) keep an empty slot on each side
+sg, mbg, kcg, the middle of R_ns, A1's inputs and Reg's output rego) keep an empty slot on each side
 of their tracks and spines, and that slot holds a vss line. No spine of a held net
 passes under CC or the trim plates, whose bottom plates move.
 

@@ -28,16 +28,35 @@ Reset         0 to 9             scan, pre, cbpre, reg, ref, park
 Regulate      11 to 42           reg, ref, park, pre; cbpre until 18
 Hold          43 to 45           reg and ref open, then byp closes and park
                                  opens, then sense closes
-Balance       46 to 89           bal; codes below 128 at gm_c, others at
-                                 gm_m until 69, then gm_f
+Balance       46 to 89           bal; gm_c and gm_m by code range (below)
 Program       92 to 91 + P       scan, prog, trim, DAC bits (codes below 128
-                                 at eight times their value for the first 40
-                                 cycles); gm_c for the first 20 cycles, then
-                                 for codes below 128 gm_c to the end, else
-                                 gm_m and gm_f for the last 20
+                                 at eight times their value for the first 12
+                                 cycles of a short line, 40 of a long one);
+                                 gm_c for the first 20 cycles, then the
+                                 code range's levels (below)
 Tail          92 + P to 97 + P   scan low, Gm and the DAC still connected
 Release       98 + P to 101 + P  prog off, sense off, park and byp, then idle
 ============  =================  =============================================
+
+The code also sets Gm's levels and the range of R_ns for the whole line. A
+pixel's transconductance falls with the square root of its current, so the
+program loop slows down toward low codes, most of all at low mobility. Lower
+codes therefore take a stronger level and a doubled R_ns. The balance step
+always ends at the level that the program step ends at.
+
+==========  ===================  ===========================  =====
+Codes       Balance, 46 to 89    Program, from cycle 112      upper
+==========  ===================  ===========================  =====
+0 to 255    gm_c                 gm_c                         low
+256 to 511  gm_c, then gm_m      gm_m                         low
+            from 70
+512 up      gm_m, then gm_f      gm_m, gm_f for the last 20   high
+            from 70              cycles and the tail
+==========  ===================  ===========================  =====
+
+``upper`` is set at the edge that starts a line and keeps its value until the
+next line starts, so R_ns changes only in the reset step, while Reg has the
+whole regulate step to take up the change in the parked current.
 
 The scan is high for 10 + P cycles, which is the address time. The program step
 opens at the coarse Gm level whatever the code, because the DAC puts up to 0.2 V
@@ -45,13 +64,15 @@ on ns at that moment and the least-degenerated level steers Gm's whole slew
 current into the data line.
 
 A code below 128 puts too little on ns for Gm to lift the data line from vpre
-to the pixel's threshold in time: 10 nA makes 2 mV on R_ns, and Gm then drives
-about 90 nA into the 6.5 pF line, 14 mV/us. For the first 40 cycles of the
-program step the DAC bits therefore carry the code shifted left by three bits
-(code 10 runs as 80 nA), which lifts the line at about 0.12 V/us and brings a
-low-mobility pixel to its 10 nA gate voltage by the end of the window. The loop
-then settles to the true code for the rest of the line. The shifted code always
-fits the DAC, because the code is below 128, and code 0 stays at zero.
+to the pixel's threshold in time: 10 nA makes about 3 mV on the doubled R_ns.
+For the first cycles of the program step the DAC bits therefore carry the code
+shifted left by three bits (code 10 runs as 80 nA). In a long line the window
+is 40 cycles, which brings a low-mobility pixel to its 10 nA gate voltage by the
+end of the window. A short line has only 3.5 us, so its window is 12 cycles.
+A longer one carries a low-mobility pixel at code 30 to 127 well past its code,
+and the loop cannot bring it back before the scan falls. The loop then settles
+to the true code for the rest of the line. The shifted code always fits the
+DAC, because the code is below 128, and code 0 stays at zero.
 
 Gm and the DAC stay
 connected for six cycles after the scan falls, because the panel's gate driver
@@ -109,7 +130,8 @@ state.
 Outputs of the top                                      Analog pair (each ``x``)
 ======================================================  =========================
 ``scan``, ``byp``, ``sense``, ``bal``, ``prog``,         p_x and p_x_b
-``trim``, ``gm_c``, ``gm_m``, ``gm_f``, ``bits[9:0]``
+``trim``, ``gm_c``, ``gm_m``, ``gm_f``, ``upper``,
+``bits[9:0]``
 ``pre_b``, ``cbpre_b``, ``reg_switch_b``,                p_x_b and p_x
 ``ref_switch_b``, ``park_b``
 ======================================================  =========================

@@ -211,10 +211,12 @@ def ladder_share(icol):
 def far_end_voltage(icol, ipixel=0.0):
     return bank_node_voltages(icol)[-1] - LINE_R * ipixel
 
-# Codes below 128 open the short program step at eight times their current for 12 cycles
+# Codes below 128 open the short program step at eight times their current for 12 cycles,
+# and codes from 128 to 255 at four times
 BOOST_CYCLES = 12
 BOOST_FACTOR = 8
 BOOST_CODE = 128
+BOOST_FACTOR_MID = 4
 
 # Gm's levels and R_ns by code: from 512 the settling and fine levels with R_ns, from 256
 # the settling level, below 256 the coarse level alone, and R_ns doubled below 512

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.parameters import (BOOST_CODE, BOOST_CYCLES, BOOST_FACTOR, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START,
+from model.parameters import (BOOST_CODE, BOOST_CYCLES, BOOST_FACTOR, BOOST_FACTOR_MID, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START,
                               LAMBDA, LINE_R, MIDDLE_CODE, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW,
                               SCAN_W, SLEW_END, UPPER_CODE, VPRE, VS, VT, beta, far_end_voltage, ladder_share)
 
@@ -41,9 +41,10 @@ def balance_level(codes):
 
 
 def dac_current(t, codes, i_dac_per_code):
-    """Codes below 128 run at eight times their current for the first cycles."""
-    boosted = (codes < BOOST_CODE) & (t < BOOST_CYCLES * CLOCK)
-    return np.where(boosted, BOOST_FACTOR * codes, codes) * i_dac_per_code
+    """Codes below 128 run at eight times their current for the first cycles, and codes
+    from 128 to 255 at four times."""
+    factor = np.where(codes < BOOST_CODE, BOOST_FACTOR, np.where(codes < MIDDLE_CODE, BOOST_FACTOR_MID, 1))
+    return np.where(t < BOOST_CYCLES * CLOCK, factor * codes, codes) * i_dac_per_code
 
 
 def program_step(parameters, codes=None, record=False):

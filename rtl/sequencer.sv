@@ -54,11 +54,11 @@ module sequencer (
     localparam int LONG_PROGRAM = 310;
     localparam int PROGRAM_START = 92;
 
-    // Codes below 128 open the program step at eight times their current, because
-    // 10 nA alone puts only 3 mV on ns and Gm would take most of a long line to lift
-    // the data line from vpre to the pixel's threshold. A short line ends the boost
-    // sooner, because it has only 1.5 us left to settle and the boosted loop would
-    // carry a low-mobility pixel well past its code.
+    // Codes below 128 open the program step at eight times their current, and codes
+    // from 128 to 255 at four times, because 10 nA alone puts only 3 mV on ns and Gm
+    // would take most of a long line to lift the data line from vpre to the pixel's
+    // threshold. A short line ends the boost sooner, because it has only 3 us left to
+    // settle and the boosted loop would carry a low-mobility pixel well past its code.
     localparam int LONG_BOOST = 40;
     localparam int SHORT_BOOST = 12;
 
@@ -154,7 +154,10 @@ module sequencer (
     assign slew_window = next >= 9'(PROGRAM_START) && next < 9'(PROGRAM_START + 20);
     assign boost_window = next >= 9'(PROGRAM_START)
         && next < (long_line ? 9'(PROGRAM_START + LONG_BOOST) : 9'(PROGRAM_START + SHORT_BOOST));
-    assign drive_code = boost_window && code < 10'd128 ? {code[6:0], 3'b000} : code;
+    assign drive_code = !boost_window ? code
+                      : code < 10'd128 ? {code[6:0], 3'b000}
+                      : code < 10'd256 ? {code[7:0], 2'b00}
+                      : code;
     // Balance ends at the level that the program step ends at, because Gm's
     // offset moves with its level and a change between the two reaches the pixel.
     assign coarse_balance = next >= 9'd46 && next <= 9'd69;

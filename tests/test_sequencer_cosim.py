@@ -23,8 +23,8 @@ LATENCY_LIMIT = CLOCK / 2
 SHORT_PROGRAM = 70
 LONG_PROGRAM = 310
 
-# Codes below 128 run at eight times their value for the first 12 program cycles of a
-# short line and the first 40 of a long one
+# Codes below 128 run at eight times their value, and codes from 128 to 255 at four
+# times, for the first 12 program cycles of a short line and the first 40 of a long one
 SHORT_BOOST = 12
 LONG_BOOST = 40
 BOOST_FACTOR = 8
@@ -109,7 +109,7 @@ def line_edges(code, long, first=False):
         "p_reg": ([101 + program], [43]),
         **levels["top" if code >= 512 else "mid" if code >= 256 else "low"],
     }
-    boost = code if code >= 128 else code * BOOST_FACTOR
+    boost = code * BOOST_FACTOR if code < 128 else code * 4 if code < 256 else code
     boost_end = 92 + (LONG_BOOST if long else SHORT_BOOST)
     for bit in range(10):
         during, after = boost >> bit & 1, code >> bit & 1
@@ -283,6 +283,10 @@ def test_table_boosts_low_codes_only():
 
     short = line_edges(10, False)
     assert short["p_bits4"] == ([92], [104]) and short["p_bits1"] == ([104], [168])
+
+    middle = line_edges(200, False)
+    assert middle["p_bits9"] == ([92], [104]) and middle["p_bits7"] == ([104], [168])
+    assert line_edges(300, False)["p_bits8"] == ([92], [168])
 
 
 def test_table_levels_follow_the_code_range():

@@ -104,12 +104,22 @@ def test_bit_intervals_boost_low_codes():
     assert bench.bit_intervals(70, 9, 0) == [(104, 168)]
 
 
-def test_bit_intervals_high_codes_have_no_boost():
-    assert bench.bit_intervals(70, 200, 3) == [(92, 168)]
-    assert bench.bit_intervals(70, 200, 7) == [(92, 168)]
+def test_bit_intervals_boost_codes_to_255_four_times():
+    # 200 runs as 800 for the first 12 cycles of a short line
+    assert bench.bit_intervals(70, 200, 3) == [(104, 168)]
+    assert bench.bit_intervals(70, 200, 5) == [(92, 104)]
+    assert bench.bit_intervals(70, 200, 7) == [(104, 168)]
+    assert bench.bit_intervals(70, 200, 9) == [(92, 104)]
     assert bench.bit_intervals(70, 200, 0) == []
-    assert bench.bit_intervals(70, 128, 7) == [(92, 168)]
+    assert bench.bit_intervals(70, 128, 7) == [(104, 168)]
+    assert bench.bit_intervals(310, 128, 9) == [(92, 132)]
     assert bench.bit_intervals(70, 127, 0) == [(104, 168)]
+
+
+def test_bit_intervals_codes_from_256_have_no_boost():
+    assert bench.bit_intervals(70, 256, 8) == [(92, 168)]
+    assert bench.bit_intervals(70, 1000, 3) == [(92, 168)]
+    assert bench.bit_intervals(70, 1000, 0) == []
 
 
 @pytest.mark.parametrize("cycles, code, bit", [(70, 10, 10), (70, 10, -1), (70, 1024, 0), (0, 10, 0)])
@@ -365,7 +375,8 @@ def test_slope_window_opens_after_the_boost():
     assert bench.slope_window(0) == (120, 160)
     assert bench.slope_window(1) == (134, 160)
     assert bench.slope_window(127) == (134, 160)
-    assert bench.slope_window(128) == (120, 160)
+    assert bench.slope_window(255) == (134, 160)
+    assert bench.slope_window(256) == (120, 160)
     assert bench.BOOSTED_SLOPE_WINDOW[0] > 92 + bench.SHORT_BOOST
     with pytest.raises(MeasurementError):
         bench.slope_window(1024)
