@@ -410,3 +410,13 @@ Fault build collided in the kit's PCell library
   removes one fixed file in /tmp while it loads, while another fault's rebuild
   did the same. The run before it had passed the same faults. The Makefile now
   runs the layout script under a lock file, so the rebuilds take turns.
+
+Sink recentred short of its reach down
+  The sink bench found the sink recentred at 2.01 uA at tt, 1.90 uA at ss_cold
+  and 2.09 uA at ff_hot on the schematic, and since the sink cannot go below
+  zero it could not move 2 uA down at ss_cold. SWRP, the switch that powers the
+  replica in cbpre, sat in MPS4's source. The sink bench's operating point with
+  the replica probed read 20 to 29 mV across SWRP over the corners, which came
+  off MPS4's gate drive and left the replica at 19.4 to 21.7 uA instead of about
+  25 uA. SWRP now sits in MPS4's drain, and the sink recentres at 2.39 to 2.40 uA
+  on the schematic and 2.42 to 2.43 uA on the extracted front.

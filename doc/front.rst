@@ -190,16 +190,67 @@ sits within 0.8 V of vdda. An NMOS there could not close at ss_cold and vdda
      - 2.28 V
      - 1.96 V
    * - MKC's source (MSK's drain)
-     - 1.16 V
-     - 1.23 V
-     - 1.09 V
+     - 1.15 V
+     - 1.22 V
+     - 1.08 V
 
 These values come from the operating point of the trim bench's program deck
-with one core, at each corner's supply and temperature. At the start of every line SWCBP recentres Cb
-onto the gate voltage of the replica MSKR and RDKR at 25 uA, ten times the sink
-at the middle of its range. MPS4 feeds the replica only while cbpre is on,
-through SWRP, so the stiff replica costs power for about 1 us of each line. The balance switch that
-drives Cb from Gm is on the top sheet.
+(``signoff sim signoff/balcor.toml trim --corner tt,ss_cold,ff_hot --samples 0``)
+with one core, at each corner's supply and temperature. At the start of every
+line SWCBP recentres Cb onto the gate voltage of the replica MSKR and RDKR.
+MSKR is ten times as wide as MSK, RDKR has a tenth of RDK's resistance, and MPS4
+copies five times ib_s into them, about 25 uA, so the sink recentres near the
+middle of its range. MPS4 feeds the replica only while cbpre is on, so the stiff
+replica costs power for about 1 us of each line. Its switch SWRP sits in MPS4's
+drain, because in the source its drop would come off MPS4's gate drive and
+leave the replica well short of 25 uA (see the design failures). The balance
+switch that drives Cb from Gm is on the top sheet.
+
+The sink cannot go below zero, so its reach down is the current it is recentred
+to. The sink bench drives the whole front from the bias block, recentres Cb,
+then opens cbpre, holds kcg where it was sampled and sweeps Cb 1 V either side.
+Its rows (sink_reach_down, sink_reach_up and sink_gm) ask for at least 2 uA each
+way and at most 10 uS within 2 uA of the recentred current. The figures below
+come from ``signoff sim signoff/balcor.toml sink --corner tt,ss_cold,ff_hot``,
+on the schematic and, with ``-D front_layout=build/gds/front.gds``, on the
+extracted front.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Sink about its recentred level
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cb recentred, schematic
+     - 1.41 V
+     - 1.50 V
+     - 1.33 V
+   * - Reach down (recentred current), schematic
+     - 2.39 uA
+     - 2.39 uA
+     - 2.40 uA
+   * - Reach up, schematic
+     - 4.50 uA
+     - 4.53 uA
+     - 4.45 uA
+   * - Largest gm within 2 uA, schematic
+     - 4.94 uS
+     - 4.82 uS
+     - 5.04 uS
+   * - Reach down, extracted
+     - 2.42 uA
+     - 2.42 uA
+     - 2.43 uA
+   * - Reach up, extracted
+     - 4.46 uA
+     - 4.51 uA
+     - 4.38 uA
+   * - Largest gm within 2 uA, extracted
+     - 4.91 uS
+     - 4.79 uS
+     - 5.01 uS
 
 Trim and reference
 ------------------

@@ -10,8 +10,8 @@ C {ipin.sym} 20 580 0 0 {name=p2 lab=cbpre}
 C {ipin.sym} 20 610 0 0 {name=p3 lab=cbpre_b}
 C {iopin.sym} 640 140 0 0 {name=p5 lab=cb}
 C {iopin.sym} 900 120 0 0 {name=p6 lab=nc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 150 0 0 {name=MPS4 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 60 0 0 {name=SWRP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 60 0 0 {name=MPS4 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 150 0 0 {name=SWRP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 330 0 0 {name=MSKR l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 140 450 0 0 {name=RDKR w=5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 100 0 0 {name=MPS5 l=2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
@@ -63,9 +63,9 @@ and leave MPS5
 C {lab_pin.sym} 1360 340 0 1 {name=l8 lab=vss}
 T {MKD2 2u/10u
 second diode} 1390 470 0 0 0.2 0.2 {}
-C {ipin.sym} 20 150 0 0 {name=p4 lab=ib_s}
+C {ipin.sym} 20 60 0 0 {name=p4 lab=ib_s}
 C {opin.sym} 1160 280 0 0 {name=p7 lab=kcg}
-C {lab_pin.sym} 100 60 0 0 {name=l9 lab=cbpre_b}
+C {lab_pin.sym} 100 150 0 0 {name=l9 lab=cbpre_b}
 C {lab_pin.sym} 140 60 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 140 150 0 1 {name=l11 lab=vdda}
 C {lab_pin.sym} 1240 300 0 1 {name=l12 lab=cbpre_b}
@@ -74,12 +74,13 @@ C {lab_pin.sym} 960 290 0 0 {name=l14 lab=cbpre}
 C {lab_pin.sym} 1000 290 0 1 {name=l15 lab=vdda}
 T {Sink: Cb, the balancing sink, its cascode with a held gate, and the switched mid-range replica} 0 -80 0 0 0.4 0.4 {}
 T {SWRP 4u/0.4u
-powers the replica
-only in cbpre} 200 35 0 0 0.2 0.2 {}
+powers the replica in
+cbpre. In the drain, so
+MPS4's source is vdda} 200 125 0 0 0.2 0.2 {}
 T {MPS4 20u/2u
 25 uA, ten times the
 mid-range, so the
-replica is stiff} 200 125 0 0 0.2 0.2 {}
+replica is stiff} 200 35 0 0 0.2 0.2 {}
 T {MSKR 10u/5u
 sink replica at ten
 times the width} 185 330 0 0 0.2 0.2 {}
@@ -101,7 +102,7 @@ T {CHK 18u x 18u
 cascode gate} 1135 400 0 0 0.2 0.2 {}
 N 0 0 140 0 {}
 N 0 700 140 700 {}
-N 20 150 100 150 {}
+N 20 60 100 60 {}
 N 80 260 80 330 {}
 N 80 260 140 260 {}
 N 80 330 100 330 {}
