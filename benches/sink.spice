@@ -47,6 +47,7 @@ vgm_m gm_m 0 0
 vgm_m_b gm_m_b 0 {vdd}
 vgm_f gm_f 0 0
 vgm_f_b gm_f_b 0 {vdd}
+vupper upper 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
@@ -56,7 +57,7 @@ vtrim5 trim5 0 0
 
 xdut nc ncs ns gmin dl vcol vpre rego ib_a1 ib_gm ib_s trim0 trim1 trim2 trim3 trim4 trim5 pre pre_b cbpre cbpre_b reg
 + reg_b byp byp_b ref ref_b park park_b sense sense_b bal bal_b prog prog_b trm trm_b gm_c gm_c_b gm_m gm_m_b gm_f gm_f_b
-+ vdda vss front
++ upper vdda vss front
 
 * Cb and the held gates are free in the first operating point, then sources hold them
 vcbhold cbhold 0 1
