@@ -51,7 +51,12 @@ Each line runs four steps, all timed by the sequencer from a 20 MHz clock.
 4. **Program.** The scan opens the addressed pixel, the DAC sources the data
    current into NC, and Gm drives the pixel's gate until the pixel's current
    takes the DAC's current back out of ns. Gm opens at its coarse level, and
-   codes from 128 up end at the fine level, the level the balance ended at.
+   each code range ends at its own level, the level the balance ended at:
+   codes below 256 stay at the coarse level, codes from 256 to 511 end at the
+   settling level and codes from 512 at the fine level. R_ns is doubled below
+   code 512 for the whole line, so that the loop keeps its speed at low codes,
+   and codes below 256 open the program step at four or eight times their
+   current for 12 cycles of a short line (40 of a long one).
 
 Ports
 -----
@@ -163,9 +168,11 @@ Trim procedure
 --------------
 
 The trim moves the programming reference on Cst1 by a charge step at the start
-of the program step, so the programmed current moves by the step over R_ns, in
-50 pA steps over about +/-1.6 nA, whatever Icol is. The tester trims each column
-at 27 C:
+of the program step, so the programmed current moves by the step over R_ns,
+whatever Icol is. Below code 512, where the trim is searched, one code moves it
+by 38 to 43 pA, so the 64 codes span about +/-1.3 nA (trim bench, schematic,
+three corners). From code 512, where R_ns is single, a code moves it about twice
+as far. The tester trims each column at 27 C:
 
 1. Program one line at code 0 and read the slope of the data line during the
    program step. With the pixel below threshold, the slope is the residual

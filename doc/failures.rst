@@ -420,3 +420,26 @@ Sink recentred short of its reach down
   off MPS4's gate drive and left the replica at 19.4 to 21.7 uA instead of about
   25 uA. SWRP now sits in MPS4's drain, and the sink recentres at 2.39 to 2.40 uA
   on the schematic and 2.42 to 2.43 uA on the extracted front.
+
+Mid codes unsettled in the short line
+  A whole-macro run with the drawn front programmed codes 30, 100, 127, 128 and
+  300 in the 4 us address time 12 to 137 % off at 3 cm2/Vs, and 24 % off at
+  code 30 at 30 cm2/Vs. The column bench now carries these lines and read 69,
+  157, 184, 65 and 261 nA on the schematic at tt. Below code 128 the boost ran
+  for 40 cycles and carried a low-mobility pixel far past its code, with 1.5 us
+  left to come back. From 128 up there was no boost, and Gm times R_ns (about
+  11 at the coarse level and 4 at the fine) was too small for a pixel whose gm
+  is 0.5 uS at 128 nA, so the loop still slewed when the scan fell. In the model
+  a boost of two to eight times the code, timed alone, met the bound over a
+  window of two or three cycles at best, and not at every corner. Doubling R_ns
+  for every code left the balancing loop 25 degrees at the coarse level and the
+  program loop 40 degrees at code 1000 and high mobility. R_ns is now doubled
+  below code 512 only (RNS2 and SWNS, on the new phase upper), codes below 256
+  end both steps at the coarse level and codes 256 to 511 at the settling level,
+  and Cb is 8 pF, which brings the balancing loop back to 55 degrees. The boost
+  of a short line lasts 12 cycles. Code 128 still ended 1.75 % low at ff_hot,
+  so codes 128 to 255 are boosted four times, which gives +0.12 %. The column
+  bench reads the five lines within 1.6 nA at every corner and both mobilities
+  (schematic). With 8 pF, Cb is recentred less completely in the 19 cycles of
+  cbpre, and its spread over the column bench's lines rose from 0.1 mV to about
+  4 mV at ss_cold, inside the 20 mV of sink_recentred.

@@ -155,8 +155,10 @@ def page(tables, commands, run):
                       f"     - {sink:.2f}", f"     - {step:.3f}", f"     - {charge:.3f}",
                       f"     - {model:.3f}", f"     - {transistor:.3f}"]
         lines += ["", "Error over the DAC range", "------------------------", "",
-                  "Codes below 128 run Gm at the coarse level for the whole step and open it at eight times",
-                  "their current, which no transistor run checks yet at Icol 183 uA and a 4 us address.", "",
+                  "Every code runs the short line (4 us address time, Icol 183 uA). Gm's levels and R_ns follow",
+                  "the code's range as the sequencer sets them. The column bench programs codes 30, 100, 127,",
+                  "128 and 300 on the transistors at the same point. From code 512 the program step ends at",
+                  "the fine level, where a low-mobility pixel settles slowly, so the worst codes lie there.", "",
                   ".. image:: model_error.png", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", "     - Mobility (cm2/Vs)", "     - Code 1 (nA)", "     - Code 10 (nA)",

@@ -35,10 +35,11 @@ sign-off run that CI makes. The front is drawn (see `doc/front.rst`) and passes
 DRC and LVS, but the rows still simulate its schematic, because on the extracted
 front the trim cannot reach the zero-data residual (`signoff/pending`);
 `make extracted` runs the program and trim benches on it. The datasheet (`doc/datasheet.rst`)
-gives each row at every corner and over the mismatch samples. Codes below 128 open the program step at eight times their
-current for 2 us, so that a 10 nA line crosses the pixel's dead zone in time
-(see `doc/sequencer.rst`). Each row that is not met stands in `signoff/pending` with its
-reason, and the design failures met on the way are in `doc/failures.rst`.
+gives each row at every corner and over the mismatch samples. The code picks
+Gm's levels and the range of R_ns for the whole line, and low codes open the
+program step at a multiple of their current (see `doc/sequencer.rst`). Each row
+that is not met stands in `signoff/pending` with its reason, and the design
+failures met on the way are in `doc/failures.rst`.
 
 <!-- results begin -->
 Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdict OPEN (signoff 1.6c). The Source column says whether a figure comes from the schematic, the extracted layout or the model.
