@@ -164,15 +164,21 @@ The shortest line period is 172 cycles (8.6 us) for a 4 us address time and 412
 cycles (20.6 us) for 16 us. The first line after ``rst_n`` regulates 60 cycles
 longer, because Cst2 starts from vdda at power-up.
 
+Hold ``rst_n`` low for at least 5 us after vdda and vddl are both up. With a
+shorter reset the first line after power-up can fail at Icol 183 uA, because
+Mreg's gate is still on its way down from vdda when the hold opens.
+
 Trim procedure
 --------------
 
-The trim moves the programming reference on Cst1 by a charge step at the start
-of the program step, so the programmed current moves by the step over R_ns,
-whatever Icol is. Below code 512, where the trim is searched, one code moves it
-by 38 to 43 pA, so the 64 codes span about +/-1.3 nA (trim bench, schematic,
-three corners). From code 512, where R_ns is single, a code moves it about twice
-as far. The tester trims each column at 27 C:
+The tester trims each column at 27 C, at the vdda the part will run at, with
+lines of the 4 us address time and Icol 10 uA, as the trim bench does (it
+searches at each corner's vdda). The trim moves the programming reference on
+Cst1 by a charge step at the start of the program step, so the programmed
+current moves by the step over R_ns, whatever Icol is. Below code 512, where
+the trim is searched, one code moves it by 38 to 43 pA, so the 64 codes span
+about +/-1.3 nA (trim bench, schematic, three corners). From code 512, where
+R_ns is single, a code moves it about twice as far. The steps are:
 
 1. Program one line at code 0 and read the slope of the data line during the
    program step. With the pixel below threshold, the slope is the residual

@@ -125,10 +125,11 @@ code from 512 and clears it for lower codes, so R_ns is about 165 kOhm (tt, as
 the model bench reads it through the sense path) from code 512 up and doubled
 below. The program loop's crossover is Gm times R_ns times the pixel's gm over the
 data line's 6.5 pF, and the pixel's gm falls with the square root of its current.
-With a single R_ns a low-mobility pixel at code 128 settled with a time constant
-near 1 us, too slow for the 3.5 us program step of a short line. Doubling R_ns
-below code 512 keeps that time constant near 0.6 us down to code 128 at the
-coarse level, and the upper codes keep the levels and R_ns that their noise and
+With a single R_ns the loop was too slow to settle a low-mobility pixel at code
+128 in the 3.5 us program step of a short line. With R_ns doubled and Gm at its
+coarse level, a copy of the program_loop deck set to code 128 reads a crossover
+of 0.24 MHz at tt and 3 cm2/Vs (schematic), about the 0.29 MHz of code 1000 at
+the settling level. The upper codes keep the levels and R_ns that their noise and
 the 1 uA rows were sized for (see the sequencer's table).
 
 Mb1's gate ``mbg`` is sampled from MB0 through SWHB during cbpre, at the start
@@ -283,8 +284,10 @@ The trim plates hang from rf. CT0 is the unit of 5 fF and CT5 is 32 units. While
 idle every plate sits on vtr. When the program step starts (trm high), the plates
 of the bits that are set drop to vss and the offset plate CTO (32 units) rises
 from vss to vtr. The reference therefore steps by the difference of the two, so a
-higher code lowers the reference and raises the programmed current, in 50 pA
-steps at R_ns of 200 kOhm. Each plate is switched by its own bit cell:
+higher code lowers the reference and raises the programmed current. One code
+moves the current by 38 to 43 pA with the doubled R_ns of codes below 512, where
+the trim is searched (trim bench, schematic, three corners), and by about twice
+that from code 512. Each plate is switched by its own bit cell:
 
 .. image:: front_trim_bit.png
    :alt: trim bit cell

@@ -86,10 +86,18 @@ First line after reset
 
 The first line after ``rst_n`` rises regulates for 3 us longer. Its count stays
 at cycle 11, the first regulate cycle, for 60 more cycles, and every later step
-moves by those 60 cycles. At power-up Cst2 leaves Mreg's gate at vdda, and Reg
-slews its 20 pF down by about 1.5 V at about 10 uA, which takes about 3 us before
-the usual 1.6 us of settling can start. Cb stays on its replica meanwhile,
-because ``cbpre`` is still closed at cycle 11.
+moves by those 60 cycles. Cb stays on its replica meanwhile, because ``cbpre``
+is still closed at cycle 11.
+
+At power-up Cst2 leaves Mreg's gate at vdda. Reg can pull it down only with its
+own tail current (8 uA) into the 20 pF, well under 0.5 V/us, and at Icol 183 uA
+the gate has to fall most of the way to mid-supply. The idle state regulates
+while ``rst_n`` is low, so most of that slew happens during reset. The longer
+regulate step covers the first line only together with a reset that holds
+``rst_n`` low for at least 5 us after vdda and vddl are both up, as the start-up
+bench does. With a shorter reset the gate can still be above its level when the
+hold opens, and the first line at Icol 183 uA leaves the pixel dark, because the
+sink cannot give the difference back. Every later line is right.
 
 ==========  ==========  ===============  ================
 Line        Regulate    Period, short    Period, long

@@ -64,9 +64,9 @@ module sequencer (
 
     // The first line after reset holds its count at the first regulate cycle for
     // 60 more cycles (3 us). At power-up Cst2 leaves Mreg's gate at vdda, and Reg
-    // slews its 20 pF down by about 1.5 V at about 10 uA, which takes about 3 us
-    // before the usual 1.6 us of settling can start. Cb stays on its replica
-    // meanwhile, as cbpre is still closed at that cycle.
+    // brings it down slowly from its 8 uA tail, mostly while rst_n is still low, so
+    // this covers the first line only after a reset of 5 us or more. Cb stays on
+    // its replica meanwhile, as cbpre is still closed at that cycle.
     localparam int FIRST_EXTRA = 60;
     localparam int STRETCH_AT = 11;
 
