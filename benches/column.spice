@@ -146,6 +146,9 @@ rdata9 data9_s data9 100
 * 0.1 pS on every node lets the operating point converge at ss_cold. 1 pS drained the held
 * capacitors by 2.6 nA of pixel current over a 16 us line, and 0.1 pS leaves a tenth of that.
 .option rshunt=1e13
+* ngspice's default reltol: against 1e-4 it moves no line by more than 0.02 nA or
+* 0.02 % (tt and ss_cold, 3 cm2/Vs) for half the CPU
+.option reltol=1e-3
 .tran 10n 93.8u
 .save i(vpix) v(xbalcor.xcore.xfront.cb) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 
