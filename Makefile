@@ -47,8 +47,8 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 sim: build
 	signoff sim signoff/balcor.toml program --corner tt --at data_code=1000
 
-# The program and trim benches on the extracted front, outside CI
-EXTRACTED_RUN := signoff sim signoff/balcor.toml program trim -D front_layout=build/gds/front.gds \
+# The program, column and trim benches on the extracted front, outside CI
+EXTRACTED_RUN := signoff sim signoff/balcor.toml program column trim -D front_layout=build/gds/front.gds \
   --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/extracted
 
 extracted: build

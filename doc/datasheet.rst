@@ -202,8 +202,8 @@ model. The noise figure is an estimate: ngspice has no periodic noise analysis,
 so it is the output noise from ``.noise`` over each sampled loop's noise
 bandwidth, plus the sampled kT/C on Cst2, Cb and the pixel capacitor, referred
 to the pixel current. The panel's share is given beside it: in the same run the
-noise at Icol 183 uA is 3.6 to 7.5 nA over the corners, of which the other
-pixels' channel noise alone is 1.5 to 4.7 nA (noise bench, schematic), so the
+noise at Icol 183 uA is 3.1 to 6.1 nA over the corners, of which the other
+pixels' channel noise alone is 1.2 to 3.8 nA (noise bench, schematic), so the
 noise row is not met (see ``signoff/pending``). The run is ``signoff run
 signoff/balcor.toml`` as CI makes it, and every figure comes from the schematic
 unless its Source says otherwise.
@@ -443,10 +443,16 @@ Layout
 .. image:: front_layout.png
    :alt: drawn column front
 
-The column front is drawn by ``layout/front.py`` from the kit's PCells, 217 um by
-255 um, with A1's input pair in common centroid, Mreg interdigitated, the
+The column front is drawn by ``layout/front.py`` from the kit's PCells, 253 um by
+260 um, with A1's input pair in common centroid, Mreg interdigitated, the
 capacitors as arrays of unit cap_cmim and the NMOS switches in a guard ring.
 ``signoff run signoff/balcor_front.toml`` finds no DRC error and an LVS match.
-The rows above simulate the schematic. The extracted front, run with
-``make extracted``, misses error_1u at ff_hot at low mobility, and its offsets
-are beyond the trim's range, as ``signoff/pending`` states with figures.
+The rows above simulate the schematic. On the extracted front (``make
+extracted``) the error at code 1000 and Icol 183 uA is +0.17 % and +0.75 % at tt,
++0.74 % and +0.59 % at ss_cold and -0.77 % and +0.88 % at ff_hot (3 and
+30 cm2/Vs), so error_1u_typical and error_1u are met there. Its zero-data
+residual before trim is +1.6 to +3.5 nA, beyond the trim's reach, and after the
+trim at 27 C the 10 nA line reads +3.4 to +3.8 nA high at tt, +1.6 to +1.9 nA at
+ss_cold and +5.4 to +6.0 nA at ff_hot, against the 1.5 nA of error_10n, as
+``signoff/pending`` states.
+

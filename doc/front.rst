@@ -353,7 +353,7 @@ single schematic device.
      - lower right
    * - Cst1
      - 2 x 2 of 18.25 um
-     - right, above Cb and left of it
+     - above the left half of Cb
    * - CHK
      - one unit of 18 um
      - right, beside Cst1
@@ -398,98 +398,77 @@ DRC, LVS and one static row on the extracted front, and plants one layout fault
 (one half of MA1 gated from MA2's input), which LVS must catch. The models
 configuration ``signoff/balcor.toml`` names the same GDS through its variable
 ``front_layout``, which is empty in CI, so the rows simulate the schematic.
-``make extracted`` runs the program and trim benches on the extracted front. On
-the extracted front the trim bench reads zero-data residuals of 10 to 24 nA,
-beyond the trim's range, and takes about five times the CPU, so the extracted
-core is not yet in CI's loop. The wire-load estimates CPG, CPN, CPC and CPB were
+``make extracted`` runs the program, column and trim benches on the extracted
+front at the three corners. The wire-load estimates CPG, CPN, CPC and CPB were
 removed from the sheets once the drawing gave the real wiring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 35
+   :widths: 40 15 15 15 15
 
-   * - Figure
-     - Value
-     - Source
-   * - DRC errors
-     - 0
-     - balcor_front run
-   * - LVS
-     - match
-     - balcor_front run
+   * - Figure, extracted front
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - DRC errors, LVS
+     - 0, match
+     -
+     -
+     - balcor_front
    * - Area (bounding box)
-     - 55,451 um2
-     - balcor_front run
-   * - rf with SWREF closed, tt
+     - 66,276 um2
+     -
+     -
+     - balcor_front
+   * - rf with SWREF closed
      - 1.022 V
-     - front_static bench, extracted
-   * - rf, ss_cold and ff_hot
-     - 1.114 V and 0.929 V
-     - front_static bench, extracted
-   * - err_pct, code 1000, tt, mobility 3 and 30
-     - +0.16 % and +0.80 %
-     - program bench, extracted
-   * - the same on the schematic
-     - -0.82 % and +0.57 %
-     - program bench, schematic without wire loads
-   * - err_pct at ss_cold, mobility 3 and 30
-     - +0.79 % and +0.68 %
-     - program bench, extracted
-   * - err_pct at ff_hot, mobility 3 and 30
-     - -0.78 % and +0.93 %
-     - -0.80 % and +0.35 %
-     - program bench, extracted
-   * - err_pct at ff_hot, mobility 3 and 30
-     - -2.26 % and +1.48 %
-     - program bench, extracted
+     - 1.114 V
+     - 0.929 V
+     - balcor_front (front_static)
+   * - Error at code 1000, Icol 183 uA, 3 and 30 cm2/Vs
+     - +0.17 %, +0.75 %
+     - +0.74 %, +0.59 %
+     - -0.77 %, +0.88 %
+     - program
+   * - Zero-data residual before trim (code 32)
+     - +2.1 to +2.6 nA
+     - +1.6 to +1.9 nA
+     - +2.8 to +3.5 nA
+     - trim
+   * - Trim code found, residual after
+     - 0, +1.0 to +1.3 nA
+     - 0, +0.5 nA
+     - 0, +1.7 to +2.2 nA
+     - trim
+   * - Error at 10 nA after that trim (error_10n)
+     - +3.4 to +3.8 nA
+     - +1.6 to +1.9 nA
+     - +5.4 to +6.0 nA
+     - trim
+   * - Column bench lines failing of eight, untrimmed, 3 and 30 cm2/Vs
+     - 2, 5
+     - 2, 1
+     - 5, 5
+     - column
 
-The program figures come from ``signoff sim signoff/balcor.toml program --corner
-tt -j 2`` with and without ``--schematic``, and at ss_cold and ff_hot on the
-extracted core. The extracted core meets the 1 % of error_1u_typical at tt and the
-2 % of error_1u at the three corners. The high-mobility figure at tt has the least
-margin. With every coupling capacitor of g, Cst2's plate, mbg, cb and rf moved to
-vss by hand in the extracted netlist, the same decks read +0.32 % and +0.67 %, so
-about 0.15 % is left in the couplings at either mobility, and the rest comes from
-the drawn devices and the column itself.
-extracted core. The extracted core misses the 1 % of error_1u_typical at both
-mobilities, and it misses the 2 % of error_1u at ff_hot at low mobility. That
-miss is not new. The drawing before the PMOS hold switch of kcg read -2.32 % and
-+1.37 % at ff_hot and -0.90 % and +0.28 % at ss_cold in the same runs. We reran the
-high-mobility deck at tt by hand with front's extracted netlist edited, on an
-earlier drawing that read +1.45 %. With every coupling capacitor of front moved
-to vss it read +1.05 %, and with front's wiring capacitance left out +1.06 %.
-Keeping only the 2.7 fF between Mreg's gate and rego brought +1.58 %, because rego
-swings once the hold switch is open. Mreg's gate now takes the first track over
-the switches, which leaves 1.7 fF and gave +1.11 %. Merging the fingers and
-resistor pieces back into single devices brought the uncoupled run to +0.89 %,
-and a reltol of 1e-5 moves neither the schematic nor the extracted figure by more
-than 0.001 %. At low mobility the same drawing read -1.22 %, +0.27 % with the
-couplings moved to vss and +0.11 % with no wiring capacitance. There most of the
-coupling lies inside Mreg, Msens and Mb1, between their own interleaved strips
-and stubs, which no change of tracks removed.
+The extracted core meets the 1 % of error_1u_typical at tt and the 2 % of
+error_1u at the three corners. What it misses comes from one cause: the
+zero-data residual is +1.6 to +3.5 nA before trim, more than the trim's reach
+of about 1.3 nA, so the search ends at code 0 and every low code stays that much
+high. Untrimmed (code 32), the column bench's 10 nA line reads 12.3 to 17.8 nA,
+and the mid-code lines read 1.0 to 4.7 nA high, which fails lines from code 30 to
+128 at tt and ff_hot. The 1 uA lines pass. On the schematic the residual is +0.2 to
++0.4 nA. The likely cause, found on an earlier drawing, is Reg's output rego,
+which runs open loop once its hold switch opens and slews through the program
+step, and couples into Mreg's held gate. It is listed in ``signoff/pending``
+(extracted_in_loop). The figures come from ``make extracted`` on the drawing
+above, and the rf row from the CI run of ``signoff/balcor_front.toml``.
 
-The trim bench at tt (``--samples 0``) on this drawing misses error_10n. The
-zero-data residual before trim is +3.5 to +5.9 nA, beyond the trim's +/-1.6 nA,
-so the search ends at code 0 and the 10 nA lines end 3.5 to 4.1 nA high. On the
-previous drawing the same bench stopped at its calibration, where code 1 read
-with the wrong sign. The schematic meets the row, and the cause on the extracted
-core is not known yet.
-
-The previous drawing read -1.49 % and +0.76 % on the same benches. We reran its
-program decks by hand with every front net saved at the end of balance and at the
-end of the program step. Mreg's gate moved by 29 uV and Mb1's gate by 68 uV at low
-mobility, and the coupling capacitors of the extracted netlist times the moves of
-their other ends account for both. The largest terms were Cst2's plate and Mreg's
-gate to the data line, prog and pre_b (the spines of the plate and of CHB ran over
-the first switches of the NMOS row), cb to gmo (3.2 fF, most of it where SWBAL's
-two stubs ran side by side) and Mreg's gate to rego (1.7 fF). Rego had 18 fF to
-the data line, so it followed the line. With only the couplings of the held nets
-moved to vss, that drawing read +0.11 % and +0.64 %, so the couplings inside
-Mreg, Msens and Mb1 do not matter.
-
-The drawing is 217 um by 256 um, larger than the 200 um by 150 um planned,
-because the channels take about two thirds of each row's height. The PMOS
-switches have no ring of their own beyond their well and its ties.
+The drawing is 253 um by 260 um, larger than the 200 um by 150 um planned,
+because the channels take about two thirds of each row's height and the
+resistor row carries R_ns in two halves. The PMOS switches have no ring of their
+own beyond their well and its ties.
 
 Editing the sheets
 ------------------

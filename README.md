@@ -34,8 +34,8 @@ The table is written by `scripts/readme_results.py` from the report of the
 sign-off run that CI makes. The front is drawn (see `doc/front.rst`) and passes
 DRC and LVS, but the rows still simulate its schematic, because on the extracted
 front the trim cannot reach the zero-data residual (`signoff/pending`);
-`make extracted` runs the program and trim benches on it. The datasheet (`doc/datasheet.rst`)
-gives each row at every corner and over the mismatch samples. The code picks
+`make extracted` runs the program, column and trim benches on it. The datasheet
+(`doc/datasheet.rst`) gives each row at every corner and over the mismatch samples. The code picks
 Gm's levels and the range of R_ns for the whole line, and low codes open the
 program step at a multiple of their current (see `doc/sequencer.rst`). Each row
 that is not met stands in `signoff/pending` with its reason, and the design
@@ -116,7 +116,7 @@ by bench (the trim and noise command benches print their own `cpu_s`):
 | `make sim` | Builds what it needs and runs one whole-circuit line at typical, printing the programmed current and error at both mobilities |
 | `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make model-sweep`, `make model-noise` | Run the model bench at the three corners (two cores, about 12 CPU-minutes), then sweep the model over codes 1 to 1023 and the mobility spread, or the noise over Icol 0 to 183 uA, into `doc/model.rst` (outside CI; matplotlib draws the plots) |
-| `make extracted` | Runs the program and trim benches on the extracted front at the three corners (outside CI, two cores) into `build/signoff/extracted` |
+| `make extracted` | Runs the program, column and trim benches on the extracted front at the three corners (outside CI, two cores) into `build/signoff/extracted` |
 | `python3 scripts/datasheet_results.py`, `python3 scripts/datasheet_plots.py` | Write the datasheet's results table and its two plots from the sign-off run in `build/signoff/balcor` (matplotlib draws the plots) |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the corner ranges (`crossings/balcor_crossings.toml`, outside CI, two cores, about 15 CPU-minutes) and writes `doc/crossings.rst` |
 
