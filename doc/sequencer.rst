@@ -229,21 +229,18 @@ checks (hold), and the number of markers that detailed routing left in the
 database. ``balcor/flow_report.py`` reads both reports, converts the slack to
 ns and prints the worst of the two corners.
 
-The figures below come from ``signoff sim signoff/balcor.toml sequencer_flow``,
-run of 2026-12-22, on the routed sequencer. Two other runs of the same flow
-gave the same figures. The run took 1.7 minutes and 2.0 CPU-minutes.
+The figures below come from the ``sequencer_flow`` bench of the CI run of
+``signoff run signoff/balcor.toml`` on the routed sequencer with the range phase
+``upper``.
 
 =================================  ============  ===========
 Figure                             Slow corner   Fast corner
 =================================  ============  ===========
-Worst slack of the max checks      8.127 ns      8.916 ns
-Worst slack of the min checks      0.393 ns      0.105 ns
+Worst slack of the max checks      8.383 ns      9.032 ns
+Worst slack of the min checks      0.372 ns      0.098 ns
 Detailed routing violations        0             0
 =================================  ============  ===========
 
-The setup figure is the reset bound at a flip-flop's reset pin. The worst path
-between registers has 46.2 ns of setup slack at the slow corner, so the logic
-has a wide margin at 20 MHz. The hold figure is the code register
-feeding itself back through its load multiplexer at the fast corner, after the
-0.1 ns hold uncertainty. Synthesis gives 353 cells with 71 flip-flops. The die
+The max checks include the 10 ns bound on the reset net. The hold figure at the
+fast corner includes the 0.1 ns hold uncertainty. Synthesis gives 411 cells with 72 flip-flops. The die
 is 160 um square, with a 17.5 um margin around the core for the power rings.
