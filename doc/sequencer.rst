@@ -66,13 +66,15 @@ current into the data line.
 A code below 128 puts too little on ns for Gm to lift the data line from vpre
 to the pixel's threshold in time: 10 nA makes about 3 mV on the doubled R_ns.
 For the first cycles of the program step the DAC bits therefore carry the code
-shifted left by three bits (code 10 runs as 80 nA). In a long line the window
-is 40 cycles, which brings a low-mobility pixel to its 10 nA gate voltage by the
-end of the window. A short line has only 3.5 us, so its window is 12 cycles.
-A longer one carries a low-mobility pixel at code 30 to 127 well past its code,
-and the loop cannot bring it back before the scan falls. The loop then settles
-to the true code for the rest of the line. The shifted code always fits the
-DAC, because the code is below 128, and code 0 stays at zero.
+shifted left by three bits (code 10 runs as 80 nA), and a code from 128 to 255
+shifted left by two bits. The loop then settles to the true code for the rest
+of the line. In a long line the window is 40 cycles, which brings a
+low-mobility pixel to its 10 nA gate voltage by the end of the window. A short
+line has only 3.5 us, so its window is 12 cycles, because a longer one carried a
+low-mobility pixel at codes 30 to 127 well past its code and the loop could not
+bring it back before the scan fell. Without the boost of codes 128 to 255, code
+128 ended 1.75 % low at ff_hot and 3 cm2/Vs (column bench, schematic). The
+shifted code always fits the DAC, and code 0 stays at zero.
 
 Gm and the DAC stay
 connected for six cycles after the scan falls, because the panel's gate driver

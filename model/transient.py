@@ -2,9 +2,10 @@
 
 import numpy as np
 
-from model.parameters import (BOOST_CODE, BOOST_CYCLES, BOOST_FACTOR, BOOST_FACTOR_MID, C_PIXEL, CLOCK, DRIVE_L, DRIVE_W, FINE_START,
-                              LAMBDA, LINE_R, MIDDLE_CODE, READ_TIME, SCAN_EDGE, SCAN_FALL, SCAN_HIGH, SCAN_L, SCAN_LOW,
-                              SCAN_W, SLEW_END, UPPER_CODE, VPRE, VS, VT, beta, far_end_voltage, ladder_share)
+from model.parameters import (BOOST_CODE, BOOST_CYCLES, BOOST_FACTOR, BOOST_FACTOR_MID, C_PIXEL, CLOCK, DRIVE_L,
+                              DRIVE_W, FINE_START, LAMBDA, LINE_R, MIDDLE_CODE, READ_TIME, SCAN_EDGE, SCAN_FALL,
+                              SCAN_HIGH, SCAN_L, SCAN_LOW, SCAN_W, SLEW_END, UPPER_CODE, VPRE, VS, VT, beta,
+                              far_end_voltage, ladder_share)
 
 STEP = 1e-9
 
