@@ -224,15 +224,47 @@ unless its Source says otherwise.
    * - sink_recentred
      - at most 20
      - mV
-     - 0.005
-     - 0.122
-     - 0.005
+     - 0.04 to 0.042
+     - 4.258
+     - 0.979
+     - not run
+     - schematic
+   * - function_mid_codes
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - not run
+     - schematic
+   * - sink_reach_down
+     - at least 2
+     - uA
+     - 2.393
+     - 2.386
+     - 2.396
+     - not run
+     - schematic
+   * - sink_reach_up
+     - at least 2
+     - uA
+     - 4.505
+     - 4.531
+     - 4.448
+     - not run
+     - schematic
+   * - sink_gm
+     - at most 10
+     - uS
+     - 4.939
+     - 4.816
+     - 5.043
      - not run
      - schematic
    * - error_1u_typical
      - at least -1, at most 1
      - %
-     - -0.8186 to 0.5726
+     - -0.7816 to 0.5728
      - not run
      - not run
      - not run
@@ -240,17 +272,17 @@ unless its Source says otherwise.
    * - error_1u
      - at least -2, at most 2
      - %
-     - -0.8186 to 0.5726
-     - -0.1375 to 0.6043
-     - -1.932 to 0.4896
+     - -0.7816 to 0.5728
+     - -0.1932 to 0.515
+     - -1.827 to 0.5554
      - not run
      - schematic
    * - error_10n
      - at least -1.5, at most 1.5
      - nA
-     - -0.04409 to -0.02406
-     - -0.05883 to 0.01362
-     - -0.4208 to -0.3369
+     - -0.04393 to -0.008303
+     - -0.06251 to 0.02614
+     - -0.2179 to -0.2071
      - not run
      - schematic
    * - error_10n_mismatch
@@ -259,7 +291,7 @@ unless its Source says otherwise.
      - not run
      - not run
      - not run
-     - -0.5624 to 0.6965
+     - -0.5266 to 0.363
      - schematic
    * - residual_trimmed
      - at least -0.4, at most 0.4
@@ -267,68 +299,68 @@ unless its Source says otherwise.
      - not run
      - not run
      - not run
-     - -0.0412 to 0.02811
+     - -0.0206 to 0.01973
      - schematic
    * - error_1n_stretch (stretch)
      - at least -0.5, at most 0.5
      - nA
-     - -0.9404 to -0.5303
-     - -0.9266 to -0.4917
-     - -0.9563 to -0.6553
+     - -0.7717 to -0.1195
+     - -0.6957 to -0.02596
+     - -0.8693 to -0.3279
      - not run
      - schematic
    * - phase_margin_reg
      - at least 55
      - deg
-     - 80.69 to 86.7
-     - 83.33 to 90.81
-     - 78 to 84.14
+     - 77.82 to 84.37
+     - 80.45 to 88.29
+     - 74.93 to 81.75
      - not run
      - schematic
    * - phase_margin_a1
      - at least 45
      - deg
-     - 65.51 to 66
-     - 73.63 to 74.15
-     - 57.66 to 58.21
+     - 66.29 to 66.82
+     - 72.73 to 73.31
+     - 59.54 to 60.1
      - not run
      - schematic
    * - phase_margin_balance
      - at least 45
      - deg
-     - 61.09 to 61.24
-     - 67.12 to 67.32
-     - 57.26 to 57.37
+     - 54.46 to 54.63
+     - 55.46 to 55.67
+     - 54.02 to 54.18
      - not run
      - schematic
    * - phase_margin_program
      - at least 45
      - deg
-     - 67.53 to 87.98
-     - 65.14 to 87.69
-     - 69.98 to 88.28
+     - 67.44 to 85.44
+     - 65.04 to 84.62
+     - 69.89 to 86.18
      - not run
      - schematic
    * - noise_183u
      - at most 2.5
      - nA
-     - 4.638 to 6.367
-     - 3.634 to 5.237
-     - 5.72 to 7.525
+     - 3.664 to 5.397
+     - 3.097 to 4.705
+     - 4.269 to 6.082
      - not run
      - schematic
    * - noise_10u_stretch (stretch)
      - at most 0.5
      - nA
-     - 3.668 to 4.405
-     - 2.799 to 3.568
-     - 4.638 to 5.337
+     - 2.739 to 3.646
+     - 2.292 to 3.176
+     - 3.237 to 4.147
      - not run
      - schematic
    * - power_typical
      - at most 0.6
      - mW
-     - 0.5697 to 0.5697
+     - 0.5647 to 0.5647
      - not run
      - not run
      - not run
@@ -360,9 +392,9 @@ unless its Source says otherwise.
    * - model_agreement
      - at least -0.5, at most 0.5
      - %
-     - -0.08397 to 0.01159
-     - -0.2435 to -0.06651
-     - -0.06614 to 0.3171
+     - -0.04661 to 0.05773
+     - -0.0956 to 0.06002
+     - -0.06901 to 0.3321
      - not run
      - schematic
    * - sequencer_bench
@@ -384,7 +416,7 @@ unless its Source says otherwise.
    * - sequencer_setup_slack
      - at least 0
      - ns
-     - 8.228
+     - 8.383
      - not run
      - not run
      - not run
@@ -392,7 +424,7 @@ unless its Source says otherwise.
    * - sequencer_hold_slack
      - at least 0
      - ns
-     - 0.1023
+     - 0.098
      - not run
      - not run
      - not run

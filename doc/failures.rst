@@ -439,7 +439,7 @@ Mid codes unsettled in the short line
   and Cb is 8 pF, which brings the balancing loop back to 55 degrees. The boost
   of a short line lasts 12 cycles. Code 128 still ended 1.75 % low at ff_hot,
   so codes 128 to 255 are boosted four times, which gives +0.12 %. The column
-  bench reads the five lines within 1.6 nA at every corner and both mobilities
-  (schematic). With 8 pF, Cb is recentred less completely in the 19 cycles of
+  bench reads the five lines between -0.15 and +2.1 nA of their codes at every
+  corner and both mobilities (schematic, CI run), +1.45 nA at code 30. With 8 pF, Cb is recentred less completely in the 19 cycles of
   cbpre, and its spread over the column bench's lines rose from 0.1 mV to about
   4 mV at ss_cold, inside the 20 mV of sink_recentred.

@@ -46,29 +46,33 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| error_1u_typical | at least -1, at most 1 | -0.81858 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_1u | at least -2, at most 2 | -1.9321 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_10n | at least -1.5, at most 1.5 | -0.42082 | nA | ff_hot | schematic | met on the schematic |
-| error_10n_mismatch | at least -1.5, at most 1.5 | 0.69649 | nA | tt sample 10 | schematic | met on the schematic |
-| residual_trimmed | at least -0.4, at most 0.4 | -0.041196 | nA | tt sample 12 | schematic | met on the schematic |
-| error_1n_stretch | at least -0.5, at most 0.5 | -0.95625 | nA | ff_hot | schematic | missed on the schematic (stretch) |
-| phase_margin_reg | at least 55 | 78 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_a1 | at least 45 | 57.66 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_balance | at least 45 | 57.26 | deg | ff_hot icol=0.000183 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_program | at least 45 | 65.14 | deg | ss_cold data_code=1000 icol=0.000183 pixel_mu=30 | schematic | met on the schematic |
-| noise_183u | at most 2.5 | 7.5251 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
-| noise_10u_stretch | at most 0.5 | 5.3369 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
-| power_typical | at most 0.6 | 0.56973 | mW | tt pixel_mu=30 | schematic | met on the schematic |
+| error_1u_typical | at least -1, at most 1 | -0.78161 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_1u | at least -2, at most 2 | -1.8271 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_10n | at least -1.5, at most 1.5 | -0.21786 | nA | ff_hot | schematic | met on the schematic |
+| error_10n_mismatch | at least -1.5, at most 1.5 | -0.52659 | nA | tt sample 6 | schematic | met on the schematic |
+| residual_trimmed | at least -0.4, at most 0.4 | -0.020601 | nA | tt sample 4 | schematic | met on the schematic |
+| error_1n_stretch | at least -0.5, at most 0.5 | -0.8693 | nA | ff_hot | schematic | missed on the schematic (stretch) |
+| phase_margin_reg | at least 55 | 74.93 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_a1 | at least 45 | 59.54 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_balance | at least 45 | 54.02 | deg | ff_hot icol=0.000183 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_program | at least 45 | 65.04 | deg | ss_cold data_code=1000 icol=0.000183 pixel_mu=30 | schematic | met on the schematic |
+| noise_183u | at most 2.5 | 6.0824 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
+| noise_10u_stretch | at most 0.5 | 4.1469 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
+| power_typical | at most 0.6 | 0.56473 | mW | tt pixel_mu=3 | schematic | met on the schematic |
 | function_typical | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | function | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | startup | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
-| model_agreement | at least -0.5, at most 0.5 | 0.31707 | % | ff_hot pixel_mu=3 | schematic | met on the schematic |
+| model_agreement | at least -0.5, at most 0.5 | 0.3321 | % | ff_hot pixel_mu=3 | schematic | met on the schematic |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL | met |
-| sequencer_setup_slack | at least 0 | 8.2281 | ns | tt | RTL | met |
-| sequencer_hold_slack | at least 0 | 0.1023 | ns | tt | RTL | met |
+| sequencer_setup_slack | at least 0 | 8.3832 | ns | tt | RTL | met |
+| sequencer_hold_slack | at least 0 | 0.098 | ns | tt | RTL | met |
 | sequencer_route | at most 0 | 0 |  | tt | RTL | met |
-| sink_recentred | at most 20 | 0.122 | mV | ss_cold pixel_mu=3 | schematic | met on the schematic |
+| sink_recentred | at most 20 | 4.258 | mV | ss_cold pixel_mu=3 | schematic | met on the schematic |
+| function_mid_codes | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
+| sink_reach_down | at least 2 | 2.3863 | uA | ss_cold | schematic | met on the schematic |
+| sink_reach_up | at least 2 | 4.4477 | uA | ff_hot | schematic | met on the schematic |
+| sink_gm | at most 10 | 5.0428 | uS | ff_hot | schematic | met on the schematic |
 <!-- results end -->
 
 ## Simulation cost
@@ -76,36 +80,35 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 The sequencer's 20 MHz clock is made inside the co-simulated Verilog, so no
 clock edge reaches the analog solver. The program, power, column and start-up
 benches take their phases from it, and the trim bench still writes its own phase
-sources from a copy of the line table. In the CI run named above
-(schematic), the whole circuit, one macro with every phase through its kit
-buffer and level shifter, costs up to 3.1 s of CPU per simulated microsecond in
-the column bench (51.2 us, at most 157 s a run) against a target of 2 s, so the
-target is still missed. While the clock came from an analog source the same
-bench cost 5.4 s per microsecond. The program and power benches cost 4.0 to
-5.1 s per microsecond, because ngspice lowers trtol from 7 to 1 for the whole
-circuit once XSPICE devices are present (see `doc/sequencer.rst`). The trim
-decks run at reltol=1e-5, because one trim step is below what 1e-4 resolves,
-and a trim run takes at most 2.8 minutes of CPU (2273 s for the 15 runs),
-within its 3-minute target. The start-up bench runs two macros through both
-supply orders and the first line (37 us) at reltol=1e-5, in up to 4.6 minutes of
-CPU a run against a 1-minute target, and is the largest item. The model bench
-takes under 2 minutes a run. The whole CI run, from a fresh clone with an empty
-HOME, took 19 minutes on 8 cores and about 125 CPU-minutes in all (the sum of
-the table below, the command benches' own CPU, the flow and the fault reruns),
-within the 30 minutes and 160 CPU-minutes it is allowed. The ngspice analysis time of every deck run of that sign-off run,
-by bench (the trim and noise command benches print their own `cpu_s`):
+sources from a copy of the line table. In the CI run named above (schematic),
+the whole circuit, one macro with every phase through its kit buffer and level
+shifter, costs up to 2.6 s of CPU per simulated microsecond in the column bench
+(eight lines, 93.8 us, at most 241 s a run, at ngspice's default reltol) against
+a target of 2 s, so the target is still missed. The program and power benches
+cost 5.2 to 7.6 s per microsecond at reltol=1e-4, because ngspice lowers trtol
+from 7 to 1 for the whole circuit once XSPICE devices are present (see
+`doc/sequencer.rst`). The trim decks run at reltol=1e-5, because one trim step is
+below what 1e-4 resolves, and a trim run takes at most 3.0 minutes of CPU
+(2463 s for the 15 runs), at its 3-minute target. The start-up bench runs two
+macros through both supply orders and the first line (37 us) at reltol=1e-5, in
+up to 6.5 minutes of CPU a run against a 1-minute target, and is the largest
+item. The model bench takes about 2 minutes a run. The whole CI run, from a
+fresh clone with an empty HOME, took 21 minutes on 8 cores and 146 CPU-minutes
+of user and system time, within the 30 minutes and 160 CPU-minutes it is
+allowed. The ngspice analysis time of every deck run of that sign-off run, by
+bench (the trim and noise command benches print their own `cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 74 | 17 |
-| balance_loop | 12 | 46 | 5 |
-| column | 6 | 914 | 157 |
-| power | 2 | 261 | 132 |
-| program | 6 | 345 | 61 |
-| program_loop | 24 | 151 | 8 |
+| a1_loop | 12 | 69 | 11 |
+| balance_loop | 12 | 48 | 5 |
+| column | 6 | 1393 | 241 |
+| power | 2 | 277 | 139 |
+| program | 6 | 411 | 70 |
+| program_loop | 24 | 144 | 7 |
 | reg_loop | 12 | 31 | 4 |
-| startup | 6 | 1621 | 278 |
+| startup | 6 | 2253 | 392 |
 <!-- cpu end -->
 
 ## Using it
