@@ -34,7 +34,7 @@ BOOST_FACTOR_MID = 4
 # Msens is parked as a diode up to cycle 43 and balanced from 46 to 89
 PARKED_CYCLE = 42
 BALANCED_CYCLE = 89
-# R_ns is doubled below code 512, which takes in every line of the bench
+# R_ns is doubled below code 512, which covers every line of the bench
 R_NS_NOMINAL = 400e3
 
 # A slope reads the residual only while Gm stays linear and the pixel stays off

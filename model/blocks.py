@@ -34,6 +34,8 @@ LOW_RANGE_CODE = 255
 
 def range_phases(code):
     return {"upper"} if code >= UPPER_CODE else set()
+
+
 LEVEL_SWITCHES = {"coarse": (0, 1), "settling": (1, 0), "fine": (1, 1)}
 LEVEL_LIMIT_SWING = 0.4
 
