@@ -51,8 +51,14 @@ sim: build
 EXTRACTED_RUN := signoff sim signoff/balcor.toml program column trim -D front_layout=build/gds/front.gds \
   --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/extracted
 
+# The trim bench's 12 mismatch samples at tt on the extracted front, judged by
+# residual_trimmed and error_10n_mismatch
+EXTRACTED_MISMATCH_RUN := signoff sim signoff/balcor.toml trim -D front_layout=build/gds/front.gds \
+  --corner tt --samples 12 -j 2 --out build/signoff/extracted_mismatch
+
 extracted: build
 	$(EXTRACTED_RUN)
+	$(EXTRACTED_MISMATCH_RUN)
 
 # Sequencer through OpenROAD-flow-scripts; the sequencer_flow bench runs it in sign-off
 flow:

@@ -205,8 +205,9 @@ def session_deck(title, header, netlist, project, temp, cores, program_cycles, d
     shared, bits = session_intervals(program_cycles, dac_codes)
     stop = (SETTLE + len(dac_codes) * line_period(program_cycles)) * CLOCK
 
-    # One trim step moves Cst1 by about 12 uV, below what reltol=1e-4 resolves on a
-    # 0.9 V node: at ff_hot two adjacent codes read backwards, so the search runs tighter.
+    # One trim step moves Cst1 by about 50 uV, below the 90 uV that reltol=1e-4 allows on
+    # a 0.9 V node (with steps of 12 uV two adjacent codes read backwards at ff_hot), so
+    # the search runs tighter.
     lines = [title, f".include {header}", f".temp {temp:g}", f".option reltol={RELTOL:g}", f".include {netlist}",
              f".include {project}/spice/balcor_core.spice", f".include {project}/benches/panel.spice", ""]
 

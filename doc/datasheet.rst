@@ -176,8 +176,8 @@ lines of the 4 us address time and Icol 10 uA, as the trim bench does (it
 searches at each corner's vdda). The trim moves the programming reference on
 Cst1 by a charge step at the start of the program step, so the programmed
 current moves by the step over R_ns, whatever Icol is. Below code 512, where
-the trim is searched, one code moves it by 38 to 43 pA, so the 64 codes span
-about +/-1.3 nA (trim bench, schematic, three corners). From code 512, where
+the trim is searched, one code moves it by 150 to 170 pA, so the 64 codes span
+about +/-5 nA (trim bench, schematic, three corners). From code 512, where
 R_ns is single, a code moves it about twice as far. The steps are:
 
 1. Program one line at code 0 and read the slope of the data line during the

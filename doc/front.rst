@@ -275,19 +275,24 @@ Trim and reference
    :alt: trim and reference sheet
 
 MPS2 drives 4.5 uA of ib_s into RR (226 kOhm, the same rppd as R_ns) and into
-the tap RT (1.2 kOhm). The top of RR is the programming reference near 1.0 V,
+the tap RT (1.9 kOhm). The top of RR is the programming reference near 1.0 V,
 clear of Mb1's source, and SWREF
 samples it onto ``rf`` and Cst1 (2 pF) while regulating. The bottom of RR, ``vtr``,
-stands 5.4 mV above vss.
+stands 8.6 mV above vss.
 
-The trim plates hang from rf. CT0 is the unit of 5 fF and CT5 is 32 units. While
+The trim plates hang from rf. CT0 is the unit of 21 fF and CT5 is 32 units. While
 idle every plate sits on vtr. When the program step starts (trm high), the plates
 of the bits that are set drop to vss and the offset plate CTO (32 units) rises
 from vss to vtr. The reference therefore steps by the difference of the two, so a
 higher code lowers the reference and raises the programmed current. One code
-moves the current by 38 to 43 pA with the doubled R_ns of codes below 512, where
-the trim is searched (trim bench, schematic, three corners), and by about twice
-that from code 512. Each plate is switched by its own bit cell:
+moves the current by 150 to 170 pA with the doubled R_ns of codes below 512, where
+the trim is searched, so the codes reach about 5 nA either side of code 32 (trim
+bench, schematic, three corners); from code 512 a code moves it about twice as
+far. The unit is large beside the 1.2 to 3.8 fF that the extraction of the drawn
+front adds from each plate's wiring towards rf. Summed by bit, the extracted
+capacitances leave the smallest step, from code 31 to 32, at 0.58 of the average
+step; with a 5 fF unit it was negative. No bench reads every code. Each plate is
+switched by its own bit cell:
 
 .. image:: front_trim_bit.png
    :alt: trim bit cell
@@ -361,7 +366,7 @@ single schematic device.
      - 4 x 4 of 16 um
      - upper left, over the switches and resistors
    * - trim plates
-     - one unit each
+     - one plate each, unit 3.66 um
      - upper middle
    * - CC
      - 2 x 2 of 16.5 um
@@ -422,9 +427,9 @@ removed from the sheets once the drawing gave the real wiring.
      -
      - balcor_front
    * - rf with SWREF closed
-     - 1.022 V
-     - 1.114 V
-     - 0.929 V
+     - 1.025 V
+     - 1.118 V
+     - 0.932 V
      - balcor_front (front_static)
    * - Error at code 1000, Icol 183 uA, 3 and 30 cm2/Vs
      - +0.17 %, +0.75 %

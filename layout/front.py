@@ -412,7 +412,7 @@ resistors = (Row("r", 0.0, "vss")
              .res("gm.net3", "gm.net5", 0.5, 14)
              .res("gm.net5", "gm.net4", 0.5, 77, segments=4)
              .res("trim.net1", "trim.net2", 0.5, 435, segments=24)
-             .res("trim.net2", "vss", 1, 4.5))
+             .res("trim.net2", "vss", 1, 7.2))
 
 floor = 0.0
 rows = []
@@ -431,9 +431,11 @@ terminals = [
     cap("kcg", "vss", 215.0, 92.0, 18.0, 18.0, side=1),
 ]
 
-# Trim plates: the top plates share one TopMetal1 bar and one spine
+# Trim plates: the top plates share one TopMetal1 bar and one spine. Each plate's own
+# wiring adds 1 to 4 fF towards rf, so the unit plate is 21 fF: with a 5 fF unit the
+# drawn code 32 programmed less than code 31.
 x = 84.0
-for bit, (w, l) in enumerate(((1.83, 1.83), (1.83, 3.66), (3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (7.32, 14.64))):
+for bit, (w, l) in enumerate(((3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (14.64, 14.64), (14.64, 29.28), (14.64, 29.28))):
     terminals.append(cap("rf", f"trim.net{3 + bit}", x, 170.0, w, l, side=-1, island=not bit))
     last, x = x + w, x + max(w + 3.0, 7.5)
 box("tm1", 84.0, 169.8, last, 172.0)

@@ -20,17 +20,17 @@ C {ipin.sym} 1440 360 0 0 {name=p12 lab=trim4}
 C {ipin.sym} 1680 360 0 0 {name=p13 lab=trim5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 100 0 0 {name=MPS2 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} 100 350 0 0 {name=RR w=0.5u l=435u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 100 580 0 0 {name=RT w=1u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 100 580 0 0 {name=RT w=1u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 2240 230 0 0 {name=CST1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 1 0 {name=SWREF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 230 0 0 {name=DREF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=CT0 model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CT1 model=cap_cmim w=1.83u l=3.66u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CT2 model=cap_cmim w=3.66u l=3.66u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1280 230 0 0 {name=CT3 model=cap_cmim w=3.66u l=7.32u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1520 230 0 0 {name=CT4 model=cap_cmim w=7.32u l=7.32u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1760 230 0 0 {name=CT5 model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2000 230 0 0 {name=CTO model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 560 230 0 0 {name=CT0 model=cap_cmim w=3.66u l=3.66u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CT1 model=cap_cmim w=3.66u l=7.32u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CT2 model=cap_cmim w=7.32u l=7.32u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1280 230 0 0 {name=CT3 model=cap_cmim w=7.32u l=14.64u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1520 230 0 0 {name=CT4 model=cap_cmim w=14.64u l=14.64u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1760 230 0 0 {name=CT5 model=cap_cmim w=14.64u l=29.28u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2000 230 0 0 {name=CTO model=cap_cmim w=14.64u l=29.28u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 400 0 0 {name=MTO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 400 0 0 {name=MTO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 C {xschem/front_trim_bit.sym} 500 320 0 0 {name=xbit0}
@@ -49,11 +49,11 @@ RNS so the reference
 tracks it, puts rf
 near 1.0 V, clear of
 Mb1's 0.6 V source} 115 335 0 0 0.2 0.2 {}
-T {RT 1u/4.5u
-1.2 kOhm tap, 5.4 mV
-sets 50 pA trim
-steps at R_ns 200
-kOhm} 115 565 0 0 0.2 0.2 {}
+T {RT 1u/7.2u
+1.9 kOhm tap, 8.6 mV
+sets 160 pA trim
+steps at R_ns 330
+kOhm: +/-5 nA reach} 115 565 0 0 0.2 0.2 {}
 T {SWREF 1u/0.45u
 samples the
 reference
@@ -65,44 +65,45 @@ T {DREF 0.5u/0.45u
 dummy} 360 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 230 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 360 230 0 0 {name=l3 lab=ref_b}
-T {CT0 1.83u x 1.83u
-unit trim
-step, 5 fF} 575 215 0 0 0.2 0.2 {}
+T {CT0 3.66u x 3.66u
+unit trim step,
+21 fF, large beside
+the wiring to rf} 575 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 300 0 1 {name=l4 lab=vdda}
 C {lab_pin.sym} 600 480 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 480 390 0 0 {name=l6 lab=trm}
 C {lab_pin.sym} 480 420 0 0 {name=l7 lab=trm_b}
-T {CT1 1.83u x 3.66u
+T {CT1 3.66u x 7.32u
 2 units} 815 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 300 0 1 {name=l8 lab=vdda}
 C {lab_pin.sym} 840 480 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 720 390 0 0 {name=l10 lab=trm}
 C {lab_pin.sym} 720 420 0 0 {name=l11 lab=trm_b}
-T {CT2 3.66u x 3.66u
+T {CT2 7.32u x 7.32u
 4 units} 1055 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 300 0 1 {name=l12 lab=vdda}
 C {lab_pin.sym} 1080 480 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 960 390 0 0 {name=l14 lab=trm}
 C {lab_pin.sym} 960 420 0 0 {name=l15 lab=trm_b}
-T {CT3 3.66u x 7.32u
+T {CT3 7.32u x 14.64u
 8 units} 1295 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 300 0 1 {name=l16 lab=vdda}
 C {lab_pin.sym} 1320 480 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1200 390 0 0 {name=l18 lab=trm}
 C {lab_pin.sym} 1200 420 0 0 {name=l19 lab=trm_b}
-T {CT4 7.32u x 7.32u
+T {CT4 14.64u x 14.64u
 16 units} 1535 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 300 0 1 {name=l20 lab=vdda}
 C {lab_pin.sym} 1560 480 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1440 390 0 0 {name=l22 lab=trm}
 C {lab_pin.sym} 1440 420 0 0 {name=l23 lab=trm_b}
-T {CT5 7.32u x 14.64u
+T {CT5 14.64u x 29.28u
 32 units} 1775 215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 300 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} 1800 480 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1680 390 0 0 {name=l26 lab=trm}
 C {lab_pin.sym} 1680 420 0 0 {name=l27 lab=trm_b}
-T {CTO 7.32u x 14.64u
+T {CTO 14.64u x 29.28u
 32 units stepped
 up to centre the
 range} 2015 215 0 0 0.2 0.2 {}
