@@ -224,9 +224,9 @@ unless its Source says otherwise.
    * - sink_recentred
      - at most 20
      - mV
-     - 0.04 to 0.042
-     - 4.258
-     - 0.979
+     - 0.047 to 0.049
+     - 4.331
+     - 0.959 to 0.96
      - not run
      - schematic
    * - function_mid_codes
@@ -264,7 +264,7 @@ unless its Source says otherwise.
    * - error_1u_typical
      - at least -1, at most 1
      - %
-     - -0.7816 to 0.5728
+     - -0.6813 to 0.5717
      - not run
      - not run
      - not run
@@ -272,17 +272,17 @@ unless its Source says otherwise.
    * - error_1u
      - at least -2, at most 2
      - %
-     - -0.7816 to 0.5728
-     - -0.1932 to 0.515
-     - -1.827 to 0.5554
+     - -0.6813 to 0.5717
+     - -0.1025 to 0.5148
+     - -1.695 to 0.5531
      - not run
      - schematic
    * - error_10n
      - at least -1.5, at most 1.5
      - nA
-     - -0.04393 to -0.008303
-     - -0.06251 to 0.02614
-     - -0.2179 to -0.2071
+     - 0.006087 to 0.04188
+     - -0.01346 to 0.03878
+     - -0.2013 to -0.1918
      - not run
      - schematic
    * - error_10n_mismatch
@@ -291,7 +291,7 @@ unless its Source says otherwise.
      - not run
      - not run
      - not run
-     - -0.5266 to 0.363
+     - -0.4354 to 0.4122
      - schematic
    * - residual_trimmed
      - at least -0.4, at most 0.4
@@ -299,68 +299,68 @@ unless its Source says otherwise.
      - not run
      - not run
      - not run
-     - -0.0206 to 0.01973
+     - -0.05597 to 0.07646
      - schematic
    * - error_1n_stretch (stretch)
      - at least -0.5, at most 0.5
      - nA
-     - -0.7717 to -0.1195
-     - -0.6957 to -0.02596
-     - -0.8693 to -0.3279
+     - -0.7502 to -0.07208
+     - -0.668 to -0.01237
+     - -0.8637 to -0.3123
      - not run
      - schematic
    * - phase_margin_reg
      - at least 55
      - deg
      - 77.82 to 84.37
-     - 80.45 to 88.29
+     - 80.53 to 88.38
      - 74.93 to 81.75
      - not run
      - schematic
    * - phase_margin_a1
      - at least 45
      - deg
-     - 66.29 to 66.82
-     - 72.73 to 73.31
-     - 59.54 to 60.1
+     - 66.27 to 66.79
+     - 72.71 to 73.3
+     - 59.49 to 60.05
      - not run
      - schematic
    * - phase_margin_balance
      - at least 45
      - deg
-     - 54.46 to 54.63
-     - 55.46 to 55.67
-     - 54.02 to 54.18
+     - 54.32 to 54.49
+     - 55.36 to 55.58
+     - 53.82 to 53.98
      - not run
      - schematic
    * - phase_margin_program
      - at least 45
      - deg
-     - 67.44 to 85.44
-     - 65.04 to 84.62
-     - 69.89 to 86.18
+     - 67.41 to 85.48
+     - 65 to 84.84
+     - 69.89 to 86.21
      - not run
      - schematic
    * - noise_183u
      - at most 2.5
      - nA
-     - 3.664 to 5.397
-     - 3.097 to 4.705
-     - 4.269 to 6.082
+     - 3.665 to 5.4
+     - 3.095 to 4.706
+     - 4.272 to 6.09
      - not run
      - schematic
    * - noise_10u_stretch (stretch)
      - at most 0.5
      - nA
-     - 2.739 to 3.646
-     - 2.292 to 3.176
-     - 3.237 to 4.147
+     - 2.739 to 3.649
+     - 2.289 to 3.175
+     - 3.24 to 4.152
      - not run
      - schematic
    * - power_typical
      - at most 0.6
      - mW
-     - 0.5647 to 0.5647
+     - 0.5647
      - not run
      - not run
      - not run
@@ -392,9 +392,9 @@ unless its Source says otherwise.
    * - model_agreement
      - at least -0.5, at most 0.5
      - %
-     - -0.04661 to 0.05773
-     - -0.0956 to 0.06002
-     - -0.06901 to 0.3321
+     - -0.04763 to 0.04056
+     - -0.08722 to 0.05881
+     - -0.06462 to 0.3364
      - not run
      - schematic
    * - sequencer_bench
@@ -482,9 +482,10 @@ capacitors as arrays of unit cap_cmim and the NMOS switches in a guard ring.
 The rows above simulate the schematic. On the extracted front (``make
 extracted``) the error at code 1000 and Icol 183 uA is +0.17 % and +0.75 % at tt,
 +0.74 % and +0.59 % at ss_cold and -0.77 % and +0.88 % at ff_hot (3 and
-30 cm2/Vs), so error_1u_typical and error_1u are met there. Its zero-data
-residual before trim is +1.6 to +3.5 nA, beyond the trim's reach, and after the
-trim at 27 C the 10 nA line reads +3.4 to +3.8 nA high at tt, +1.6 to +1.9 nA at
-ss_cold and +5.4 to +6.0 nA at ff_hot, against the 1.5 nA of error_10n, as
-``signoff/pending`` states.
+30 cm2/Vs), so error_1u_typical and error_1u are met there (drawing before the
+trim plates were enlarged). On the current drawing the trim at 27 C reaches the
+zero-data residual (+1.9 to +3.1 nA before trim) and leaves it within 0.05 nA,
+but the 10 nA line then reads +2.3 to +2.7 nA high at tt and +3.4 to +4.0 nA at
+ff_hot, against the 1.5 nA of error_10n (ss_cold not run), as ``signoff/pending``
+states.
 

@@ -443,3 +443,28 @@ Mid codes unsettled in the short line
   corner and both mobilities (schematic, CI run), +1.45 nA at code 30. With 8 pF, Cb is recentred less completely in the 19 cycles of
   cbpre, and its spread over the column bench's lines rose from 0.1 mV to about
   4 mV at ss_cold, inside the 20 mV of sink_recentred.
+
+Trim reach halved by the doubled R_ns
+  Doubling R_ns below code 512 halved the current that one trim code moves,
+  because the trim steps rf and the current moves by that step over R_ns: 37 to
+  41 pA a code instead of 68 to 77 pA, so the search reached about 1.25 nA. The
+  drawn front's zero-data residual at code 32 is about +1.9 to +3.5 nA at the
+  corners. The trim bench on the extracted front with 12 mismatch samples at tt
+  (make extracted; nine samples finished, three stopped on the bench's
+  30-minute time-out on a loaded machine) ended the nominal part at code 0 with
+  +1.03 and +1.26 nA left and its 10 nA line at +3.41 and +3.85 nA, and one
+  sample at code 0 with +1.58 nA left and +3.44 nA at 10 nA.
+
+  Quadrupling the tap RT gave about 160 pA a code on the schematic, but the
+  extracted search at tt then stopped on its direction check, with code 16
+  reading 0.018 nA below code 15. The extraction adds 0.9 to 1.5 fF from each
+  plate's wiring towards rf against a 5 fF unit plate, and with the plates'
+  perimeter this left code 32 with less charge than code 31. The plates now
+  have a 21 fF unit in the same drawing area, where the wiring adds 1.2 to
+  3.8 fF a plate, and RT is 1.9 kOhm (tap 8.6 mV). The schematic trim bench reads
+  151 to 170 pA a code (about +/-5 nA) and error_10n within 0.21 nA at the three
+  corners. On the extracted front the search now ends inside the range: codes
+  18 at tt and 13 at ff_hot, residual within 0.05 nA after trim. The 10 nA line
+  still reads +2.3 to +2.7 nA at tt and +3.4 to +4.0 nA at ff_hot: the zero-data
+  slope of the 4 us search line does not show all of the drawn front's error in
+  a 16 us line, and the cause is not found (extracted_in_loop).

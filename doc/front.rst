@@ -404,7 +404,7 @@ DRC, LVS and one static row on the extracted front, and plants one layout fault
 configuration ``signoff/balcor.toml`` names the same GDS through its variable
 ``front_layout``, which is empty in CI, so the rows simulate the schematic.
 ``make extracted`` runs the program, column and trim benches on the extracted
-front at the three corners. The wire-load estimates CPG, CPN, CPC and CPB were
+front at the three corners, and the trim bench's 12 mismatch samples at tt. The wire-load estimates CPG, CPN, CPC and CPB were
 removed from the sheets once the drawing gave the real wiring.
 
 .. list-table::
@@ -437,19 +437,19 @@ removed from the sheets once the drawing gave the real wiring.
      - -0.77 %, +0.88 %
      - program
    * - Zero-data residual before trim (code 32)
-     - +2.1 to +2.6 nA
-     - +1.6 to +1.9 nA
-     - +2.8 to +3.5 nA
+     - +1.9 to +2.3 nA
+     - not run
+     - +2.5 to +3.1 nA
      - trim
    * - Trim code found, residual after
-     - 0, +1.0 to +1.3 nA
-     - 0, +0.5 nA
-     - 0, +1.7 to +2.2 nA
+     - 18, -0.05 to +0.01 nA
+     - not run
+     - 13, -0.05 to +0.01 nA
      - trim
    * - Error at 10 nA after that trim (error_10n)
-     - +3.4 to +3.8 nA
-     - +1.6 to +1.9 nA
-     - +5.4 to +6.0 nA
+     - +2.3 to +2.7 nA
+     - not run
+     - +3.4 to +4.0 nA
      - trim
    * - Column bench lines failing of eight, untrimmed, 3 and 30 cm2/Vs
      - 2, 5
@@ -458,17 +458,23 @@ removed from the sheets once the drawing gave the real wiring.
      - column
 
 The extracted core meets the 1 % of error_1u_typical at tt and the 2 % of
-error_1u at the three corners. What it misses comes from one cause: the
-zero-data residual is +1.6 to +3.5 nA before trim, more than the trim's reach
-of about 1.3 nA, so the search ends at code 0 and every low code stays that much
-high. Untrimmed (code 32), the column bench's 10 nA line reads 12.3 to 17.8 nA,
-and the mid-code lines read 1.0 to 4.7 nA high, which fails lines from code 30 to
-128 at tt and ff_hot. The 1 uA lines pass. On the schematic the residual is +0.2 to
-+0.4 nA. The likely cause, found on an earlier drawing, is Reg's output rego,
-which runs open loop once its hold switch opens and slews through the program
-step, and couples into Mreg's held gate. It is listed in ``signoff/pending``
-(extracted_in_loop). The figures come from ``make extracted`` on the drawing
-above, and the rf row from the CI run of ``signoff/balcor_front.toml``.
+error_1u at the three corners. The trim rows come from the drawing above; the
+program and column rows from the drawing before the trim plates were enlarged,
+which differs only in the plates and RT. The trim now reaches the zero-data
+residual and leaves it within 0.05 nA, but the 10 nA line of 16 us after trim
+still reads 2.3 to 4.0 nA high at tt and ff_hot: the zero-data slope of the 4 us
+search line does not show all of the error in the 16 us line. In the mismatch
+run at tt the nominal part and samples 1 to 4 finished (the rest did not within
+this run): the residual after trim is within 0.083 nA on each, and the 10 nA line
+reads from -0.87 to +3.04 nA, beyond error_10n_mismatch on sample 1 at
+30 cm2/Vs. Untrimmed (code 32), the column bench's 10 nA line reads 12.3 to 17.8
+nA, and the mid-code lines read 1.0 to 4.7 nA high, which fails lines from code 30
+to 128 at tt and ff_hot. The 1 uA lines pass. On the schematic the residual is
++0.16 to +0.31 nA. The likely cause, found on an earlier drawing, is Reg's output
+rego, which runs open loop once its hold switch opens and slews through the
+program step, and couples into Mreg's held gate. It is listed in
+``signoff/pending`` (extracted_in_loop). The figures come from ``make extracted``,
+and the rf row from the CI run of ``signoff/balcor_front.toml``.
 
 The drawing is 253 um by 260 um, larger than the 200 um by 150 um planned,
 because the channels take about two thirds of each row's height and the

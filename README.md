@@ -33,7 +33,7 @@ Gm drives the pixel's gate until the pixel carries the DAC's current.
 The table is written by `scripts/readme_results.py` from the report of the
 sign-off run that CI makes. The front is drawn (see `doc/front.rst`) and passes
 DRC and LVS, but the rows still simulate its schematic, because on the extracted
-front the trim cannot reach the zero-data residual (`signoff/pending`);
+front the 10 nA line misses error_10n after trim (`signoff/pending`);
 `make extracted` runs the program, column and trim benches on it. The datasheet
 (`doc/datasheet.rst`) gives each row at every corner and over the mismatch samples. The code picks
 Gm's levels and the range of R_ns for the whole line, and low codes open the
@@ -46,29 +46,29 @@ Figures of `signoff run signoff/balcor.toml`, the run that CI makes, with verdic
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| error_1u_typical | at least -1, at most 1 | -0.78161 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_1u | at least -2, at most 2 | -1.8271 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
-| error_10n | at least -1.5, at most 1.5 | -0.21786 | nA | ff_hot | schematic | met on the schematic |
-| error_10n_mismatch | at least -1.5, at most 1.5 | -0.52659 | nA | tt sample 6 | schematic | met on the schematic |
-| residual_trimmed | at least -0.4, at most 0.4 | -0.020601 | nA | tt sample 4 | schematic | met on the schematic |
-| error_1n_stretch | at least -0.5, at most 0.5 | -0.8693 | nA | ff_hot | schematic | missed on the schematic (stretch) |
+| error_1u_typical | at least -1, at most 1 | -0.68128 | % | tt data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_1u | at least -2, at most 2 | -1.695 | % | ff_hot data_code=1000 icol=0.000183 pixel_mu=3 t_addr_us=4 | schematic | met on the schematic |
+| error_10n | at least -1.5, at most 1.5 | -0.20131 | nA | ff_hot | schematic | met on the schematic |
+| error_10n_mismatch | at least -1.5, at most 1.5 | -0.43542 | nA | tt sample 6 | schematic | met on the schematic |
+| residual_trimmed | at least -0.4, at most 0.4 | 0.076459 | nA | tt sample 6 | schematic | met on the schematic |
+| error_1n_stretch | at least -0.5, at most 0.5 | -0.86372 | nA | ff_hot | schematic | missed on the schematic (stretch) |
 | phase_margin_reg | at least 55 | 74.93 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_a1 | at least 45 | 59.54 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_balance | at least 45 | 54.02 | deg | ff_hot icol=0.000183 pixel_mu=3 | schematic | met on the schematic |
-| phase_margin_program | at least 45 | 65.04 | deg | ss_cold data_code=1000 icol=0.000183 pixel_mu=30 | schematic | met on the schematic |
-| noise_183u | at most 2.5 | 6.0824 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
-| noise_10u_stretch | at most 0.5 | 4.1469 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
-| power_typical | at most 0.6 | 0.56473 | mW | tt pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_a1 | at least 45 | 59.49 | deg | ff_hot icol=1e-05 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_balance | at least 45 | 53.82 | deg | ff_hot icol=0.000183 pixel_mu=3 | schematic | met on the schematic |
+| phase_margin_program | at least 45 | 65 | deg | ss_cold data_code=1000 icol=0.000183 pixel_mu=30 | schematic | met on the schematic |
+| noise_183u | at most 2.5 | 6.0895 | nA | ff_hot data_code=1000 icol=0.000183 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic |
+| noise_10u_stretch | at most 0.5 | 4.1522 | nA | ff_hot data_code=1000 icol=1e-05 pixel_mu=30 t_addr_us=4 | schematic | missed on the schematic (stretch) |
+| power_typical | at most 0.6 | 0.56472 | mW | tt pixel_mu=3 | schematic | met on the schematic |
 | function_typical | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | function | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | startup | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
-| model_agreement | at least -0.5, at most 0.5 | 0.3321 | % | ff_hot pixel_mu=3 | schematic | met on the schematic |
+| model_agreement | at least -0.5, at most 0.5 | 0.33637 | % | ff_hot pixel_mu=3 | schematic | met on the schematic |
 | sequencer_bench | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_reset | at most 0 | 0 |  | tt | RTL | met |
 | sequencer_setup_slack | at least 0 | 8.3832 | ns | tt | RTL | met |
 | sequencer_hold_slack | at least 0 | 0.098 | ns | tt | RTL | met |
 | sequencer_route | at most 0 | 0 |  | tt | RTL | met |
-| sink_recentred | at most 20 | 4.258 | mV | ss_cold pixel_mu=3 | schematic | met on the schematic |
+| sink_recentred | at most 20 | 4.331 | mV | ss_cold pixel_mu=3 | schematic | met on the schematic |
 | function_mid_codes | at most 0 | 0 |  | tt pixel_mu=3 | schematic | met on the schematic |
 | sink_reach_down | at least 2 | 2.3863 | uA | ss_cold | schematic | met on the schematic |
 | sink_reach_up | at least 2 | 4.4477 | uA | ff_hot | schematic | met on the schematic |
@@ -101,14 +101,14 @@ bench (the trim and noise command benches print their own `cpu_s`):
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 69 | 11 |
-| balance_loop | 12 | 48 | 5 |
-| column | 6 | 1393 | 241 |
-| power | 2 | 277 | 139 |
-| program | 6 | 411 | 70 |
-| program_loop | 24 | 144 | 7 |
-| reg_loop | 12 | 31 | 4 |
-| startup | 6 | 2253 | 392 |
+| a1_loop | 12 | 110 | 16 |
+| balance_loop | 12 | 83 | 9 |
+| column | 6 | 2160 | 374 |
+| power | 2 | 442 | 229 |
+| program | 6 | 428 | 75 |
+| program_loop | 24 | 247 | 18 |
+| reg_loop | 12 | 45 | 7 |
+| startup | 6 | 2326 | 441 |
 <!-- cpu end -->
 
 ## Using it
@@ -119,7 +119,7 @@ bench (the trim and noise command benches print their own `cpu_s`):
 | `make sim` | Builds what it needs and runs one whole-circuit line at typical, printing the programmed current and error at both mobilities |
 | `make check` | The test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make model-sweep`, `make model-noise` | Run the model bench at the three corners (two cores, about 12 CPU-minutes), then sweep the model over codes 1 to 1023 and the mobility spread, or the noise over Icol 0 to 183 uA, into `doc/model.rst` (outside CI; matplotlib draws the plots) |
-| `make extracted` | Runs the program, column and trim benches on the extracted front at the three corners (outside CI, two cores) into `build/signoff/extracted` |
+| `make extracted` | Runs the program, column and trim benches on the extracted front at the three corners into `build/signoff/extracted`, then the trim bench's 12 mismatch samples at tt into `build/signoff/extracted_mismatch` (outside CI, two cores) |
 | `python3 scripts/datasheet_results.py`, `python3 scripts/datasheet_plots.py` | Write the datasheet's results table and its two plots from the sign-off run in `build/signoff/balcor` (matplotlib draws the plots) |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the corner ranges (`crossings/balcor_crossings.toml`, outside CI, two cores, about 15 CPU-minutes) and writes `doc/crossings.rst` |
 
