@@ -4,7 +4,14 @@ Balcor column driver
 Balcor drives one column of an AMOLED panel with 2T1C pixels. In one address
 time it programs the addressed pixel's drive TFT to a data current from 10 nA to
 1 uA, set by a 10-bit code with a 1 nA LSB, while up to 183 uA of the other
-pixels' current flows in the same column power line. The column line is both the
+pixels' current flows in the same column power line. At a pixel mobility of
+3 cm2/Vs the 4 us address time leaves two groups of codes outside the function
+rows' bound (the larger of 2 nA and 2 % of the code's current): code 10 about
+2.4 nA low at tt and 4.2 nA low at ff_hot, with codes up to 16 outside at
+ff_hot, and codes from 512 to 629 at tt and to 821 at ff_hot up to 16 nA low at
+tt and 26 nA at ff_hot (model; see Line timing). The 16 us address time programs
+code 10 within that bound at every corner (schematic); no run shows an address
+time that programs the other codes of these groups. The column line is both the
 supply and the sense line, so the panel needs no extra sense line or pixel
 transistor. The analog core runs on sg13_hv at 3.0 to 3.6 V and the sequencer on
 sg13_lv at 1.08 to 1.32 V, on IHP SG13G2, from -20 to 70 C. A 6-bit production
@@ -167,6 +174,40 @@ longer, because Cst2 starts from vdda at power-up.
 Hold ``rst_n`` low for at least 5 us after vdda and vddl are both up. With a
 shorter reset the first line after power-up can fail at Icol 183 uA, because
 Mreg's gate is still on its way down from vdda when the hold opens.
+
+Which codes each address time programs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 4 us address time programs every code within the function rows' bound (an
+error within the larger of 2 nA and 2 % of the code's current) at 30 cm2/Vs.
+At 3 cm2/Vs it leaves the codes below outside it (model, ``make model-sweep``,
+Icol 183 uA, each corner's schematic block runs; ``doc/model.rst`` lists every
+run of codes). Codes 3 to 9 lie below the data range. The upper group starts
+at code 512, where the program step ends at Gm's fine level with R_ns single.
+
+=========  ==============  ==================  ==============  ==================
+Corner     Low codes       Code 10             Upper codes     Worst upper code
+=========  ==============  ==================  ==============  ==================
+tt         3 to 10         -2.37 nA            512 to 629      -16.3 nA (512)
+ss_cold    3 to 7          -1.04 nA (inside)   none            -10.1 nA (512,
+                                                               inside 10.2 nA)
+ff_hot     3 to 16         -4.19 nA            512 to 821      -26.3 nA (512)
+=========  ==============  ==================  ==============  ==================
+
+The transistor runs of the 4 us line find the same where they reach: codes 30,
+100, 127, 128 and 300 after a line at another code (function_mid_codes) and code
+1000 (error_1u) are within the bound at every corner and both mobilities
+(schematic, CI run); no bench of the CI run programs a code of either group in
+the 4 us line.
+
+The 16 us address time programs code 10 within the bound at every corner and
+both mobilities: at Icol 183 uA untrimmed (trim code 32) in the column bench
+(function), and after trim at Icol 10 uA within 0.21 nA in the trim bench
+(error_10n), both on the schematic. With the extracted front the trimmed 10 nA
+line of 16 us reads 2.3 to 4.0 nA high at tt and ff_hot (``signoff/pending``,
+extracted_in_loop). No run programs codes 11 to 16 or codes 512 to 821 in the
+16 us line, and the model covers the 4 us line only, so this datasheet names no
+address time that programs those codes at 3 cm2/Vs.
 
 Trim procedure
 --------------

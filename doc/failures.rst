@@ -468,3 +468,17 @@ Trim reach halved by the doubled R_ns
   still reads +2.3 to +2.7 nA at tt and +3.4 to +4.0 nA at ff_hot: the zero-data
   slope of the 4 us search line does not show all of the drawn front's error in
   a 16 us line, and the cause is not found (extracted_in_loop).
+
+Address time offered without the codes it leaves out
+  The datasheet said that one address time programs 10 nA to 1 uA and offered
+  the 4 us and 16 us lines with no word on which codes each serves. At 3 cm2/Vs
+  the model's short line reads code 10 2.37 nA low at tt and 4.19 nA low at
+  ff_hot, and codes from 512 to 629 at tt and to 821 at ff_hot up to 16.3 and
+  26.3 nA low (make model-sweep), outside the function rows' bound. No row of
+  the specification is missed by it, since the 10 nA row binds the 16 us line,
+  but a user picking the short line for dark or upper codes at low mobility
+  was led astray. The model page now lists the codes outside the bound by
+  corner (a column written by the sweep), and the datasheet's opening and
+  Line timing and the README say which codes the 4 us line leaves out and that
+  only code 10 is shown programmed by the 16 us line (column and trim benches,
+  schematic). The low codes stand in signoff/pending as low_codes.

@@ -17,6 +17,11 @@ SPREAD = (3.0, 4.0, 5.0, 7.0, 10.0, 14.0, 20.0, 30.0)
 CODES = np.arange(1, 1024)
 ICOLS = np.linspace(0.0, 183e-6, 13)
 PAGE = "model.rst"
+# The function rows' bound: a line fails when its error exceeds both 2 % and 2 nA
+BOUND_NA = 2.0
+BOUND_FRACTION = 0.02
+# The noise row's limit at Icol 183 uA
+NOISE_LIMIT_NA = 2.5
 
 
 def load(path):
@@ -41,6 +46,31 @@ def runs(folder):
     if missing:
         raise SystemExit(f"{folder}: no model run for {missing}")
     return found
+
+
+def outside_bound(codes, error_na):
+    """Runs of consecutive codes whose error exceeds both 2 nA and 2 % of the code's current,
+    as (first code, last code, error of largest magnitude in nA), lowest codes first."""
+    codes = np.asarray(codes)
+    error_na = np.asarray(error_na, dtype=float)
+    if codes.ndim != 1 or codes.shape != error_na.shape or codes.size == 0:
+        raise ValueError("codes and errors must be two lists of the same length")
+    if not np.all(np.isfinite(error_na)) or np.any(np.diff(codes) <= 0):
+        raise ValueError("errors must be finite and codes rising")
+    out = (np.abs(error_na) > BOUND_NA) & (np.abs(error_na) > BOUND_FRACTION * codes * LSB * 1e9)
+    found = []
+    for index in np.flatnonzero(out):
+        if found and found[-1][1] == index - 1 and codes[index] == codes[index - 1] + 1:
+            found[-1][1] = index
+        else:
+            found.append([index, index])
+    return [(int(codes[first]), int(codes[last]),
+             float(error_na[first + np.argmax(np.abs(error_na[first:last + 1]))])) for first, last in found]
+
+
+def ranges_text(ranges):
+    return "; ".join(f"{first} to {last} ({worst:.2f} nA)" if first != last else f"{first} ({worst:.2f} nA)"
+                     for first, last, worst in ranges) or "none"
 
 
 def error_part(found, out):
@@ -68,7 +98,7 @@ def error_part(found, out):
             worst = int(np.argmax(np.abs(error_na)))
             table["codes"].append((corner, mobility, float(error_na[0]), float(error_na[9]),
                                    float(100 * error_na[999] / 1000), int(CODES[worst]), float(error_na[worst]),
-                                   transistor))
+                                   transistor, outside_bound(CODES, error_na)))
         base = found[corner, 3.0][1]
         spread = []
         for mobility in SPREAD:
@@ -158,14 +188,18 @@ def page(tables, commands, run):
                   "Every code runs the short line (4 us address time, Icol 183 uA). Gm's levels and R_ns follow",
                   "the code's range as the sequencer sets them. The column bench programs codes 30, 100, 127,",
                   "128 and 300 on the transistors at the same point. From code 512 the program step ends at",
-                  "the fine level, where a low-mobility pixel settles slowly, so the worst codes lie there.", "",
+                  "the fine level, where a low-mobility pixel settles slowly, so the worst codes lie there.",
+                  "The last column lists the codes whose error exceeds both 2 % and 2 nA, the bound of the",
+                  "function rows, each run of codes with its largest error.", "",
                   ".. image:: model_error.png", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", "     - Mobility (cm2/Vs)", "     - Code 1 (nA)", "     - Code 10 (nA)",
-                  "     - Code 1000 (%)", "     - Worst code", "     - Worst (nA)", "     - Transistors, code 1000 (%)"]
-        for corner, mobility, one, ten, full, code, worst, transistor in tables["error"]["codes"]:
+                  "     - Code 1000 (%)", "     - Worst code", "     - Worst (nA)", "     - Transistors, code 1000 (%)",
+                  "     - Codes outside 2 % and 2 nA"]
+        for corner, mobility, one, ten, full, code, worst, transistor, ranges in tables["error"]["codes"]:
             lines += [f"   * - {corner}", f"     - {mobility:g}", f"     - {one:.3f}", f"     - {ten:.3f}",
-                      f"     - {full:.3f}", f"     - {code}", f"     - {worst:.2f}", f"     - {transistor:.3f}"]
+                      f"     - {full:.3f}", f"     - {code}", f"     - {worst:.2f}", f"     - {transistor:.3f}",
+                      f"     - {ranges_text(ranges)}"]
         lines += ["", "The mobility spread at code 1000 uses the block runs made at 3 cm2/Vs.", "",
                   ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
         lines += [f"     - {mobility:g} cm2/Vs (%)" for mobility in SPREAD]
@@ -173,12 +207,15 @@ def page(tables, commands, run):
             lines += [f"   * - {corner}"] + [f"     - {value:.3f}" for value in values]
         lines.append("")
     if "noise" in tables:
+        over = [corner for corner, _, full, _ in tables["noise"] if full > NOISE_LIMIT_NA]
+        verdict = ("misses that row at every corner" if len(over) == len(tables["noise"]) else
+                   f"misses that row at {' and '.join(over)} only" if over else "meets that row at every corner")
         lines += ["Noise against the column current", "--------------------------------", "",
                   ".. image:: model_noise.png", "",
                   "The macro's own density is the one that .noise gives at Icol 183 uA, and the panel's share",
                   "is the other pixels' channel noise at each Icol. Both are estimates, because ngspice has no",
-                  "periodic noise analysis. The specification allows 2.5 nA rms at Icol 183 uA, so the model",
-                  "misses that row at every corner, as the noise bench does on the schematic.", "",
+                  "periodic noise analysis. The specification allows 2.5 nA rms at Icol 183 uA, and the model",
+                  f"{verdict}; the noise bench misses it at every corner on the schematic.", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", "     - Icol 0 (nA)", "     - Icol 183 uA (nA)", "     - Panel's share at 183 uA (nA)"]
         for corner, zero, full, panel in tables["noise"]:

@@ -4,7 +4,10 @@ Balcor is a current-programming column driver macro for the source-driver die of
 an AMOLED display driver IC, on IHP SG13G2. One instance drives one column of 2T1C
 pixels. It programs the addressed pixel to a data current from 10 nA to 1 uA
 within one address time, while up to 183 uA of other pixels' current flows on the
-same column power line, which is also the sense line.
+same column power line, which is also the sense line. At a pixel mobility of
+3 cm2/Vs the 4 us address time leaves the lowest codes of the range and codes
+from 512 up outside the function rows' bound (model); the datasheet's Line timing
+says which codes each address time programs.
 
 The technique is a pair of decoupled switched loops, after the current-feedback
 compensation circuit of T. Charisoulis, "Wide Bandwidth - High Accuracy Control
