@@ -85,33 +85,35 @@ clock edge reaches the analog solver. The program, power, column and start-up
 benches take their phases from it, and the trim bench still writes its own phase
 sources from a copy of the line table. In the CI run named above (schematic),
 the whole circuit, one macro with every phase through its kit buffer and level
-shifter, costs up to 2.6 s of CPU per simulated microsecond in the column bench
-(eight lines, 93.8 us, at most 241 s a run, at ngspice's default reltol) against
+shifter, costs up to 3.7 s of CPU per simulated microsecond in the column bench
+(eight lines, 93.8 us, at most 345 s a run, at ngspice's default reltol) against
 a target of 2 s, so the target is still missed. The program and power benches
-cost 5.2 to 7.6 s per microsecond at reltol=1e-4, because ngspice lowers trtol
+cost 5.6 to 6.9 s per microsecond at reltol=1e-4, because ngspice lowers trtol
 from 7 to 1 for the whole circuit once XSPICE devices are present (see
 `doc/sequencer.rst`). The trim decks run at reltol=1e-5, because one trim step is
-below what 1e-4 resolves, and a trim run takes at most 3.0 minutes of CPU
-(2463 s for the 15 runs), at its 3-minute target. The start-up bench runs two
+below what 1e-4 resolves, and a trim run takes up to 4.1 minutes of CPU
+(3304 s for the 15 runs), over its 3-minute target. The start-up bench runs two
 macros through both supply orders and the first line (37 us) at reltol=1e-5, in
-up to 6.5 minutes of CPU a run against a 1-minute target, and is the largest
+up to 7.1 minutes of CPU a run against a 1-minute target, and is the largest
 item. The model bench takes about 2 minutes a run. The whole CI run, from a
-fresh clone with an empty HOME, took 21 minutes on 8 cores and 146 CPU-minutes
-of user and system time, within the 30 minutes and 160 CPU-minutes it is
-allowed. The ngspice analysis time of every deck run of that sign-off run, by
-bench (the trim and noise command benches print their own `cpu_s`):
+fresh clone with an empty HOME, took 26 minutes on 8 cores and 186 CPU-minutes
+of user and system time: within its 30 minutes, but over the 160 CPU-minutes
+budgeted for it, so on a 2-core machine it would take about 95 minutes of the
+120 at which CI stops. The ngspice analysis time of every deck run of that
+sign-off run, by bench (the trim and noise command benches print their own
+`cpu_s`):
 
 <!-- cpu begin -->
 | Bench | Runs | Analysis s, total | Analysis s, longest run |
 |---|---|---|---|
-| a1_loop | 12 | 110 | 16 |
-| balance_loop | 12 | 83 | 9 |
-| column | 6 | 2160 | 374 |
-| power | 2 | 442 | 229 |
-| program | 6 | 428 | 75 |
-| program_loop | 24 | 247 | 18 |
-| reg_loop | 12 | 45 | 7 |
-| startup | 6 | 2326 | 441 |
+| a1_loop | 12 | 92 | 14 |
+| balance_loop | 12 | 74 | 8 |
+| column | 6 | 2034 | 345 |
+| power | 2 | 406 | 207 |
+| program | 6 | 430 | 74 |
+| program_loop | 24 | 222 | 12 |
+| reg_loop | 12 | 43 | 5 |
+| startup | 6 | 2505 | 427 |
 <!-- cpu end -->
 
 ## Using it
