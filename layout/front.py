@@ -433,7 +433,7 @@ terminals = [
 
 # Trim plates: the top plates share one TopMetal1 bar and one spine. Each plate's own
 # wiring adds 1 to 4 fF towards rf, so the unit plate is 21 fF: with a 5 fF unit the
-# drawn code 32 programmed less than code 31.
+# extracted capacitances, summed by bit, gave code 32 less charge than code 31.
 x = 84.0
 for bit, (w, l) in enumerate(((3.66, 3.66), (3.66, 7.32), (7.32, 7.32), (7.32, 14.64), (14.64, 14.64), (14.64, 29.28), (14.64, 29.28))):
     terminals.append(cap("rf", f"trim.net{3 + bit}", x, 170.0, w, l, side=-1, island=not bit))

@@ -13,6 +13,7 @@ from model.parameters import GM_OUTPUT
 from model.parameters import GmLevel, Parameters
 from balcor.measure import MeasurementError
 from model.simulation import SimulationError, check_log, figures
+from model.sweep import outside_bound, page, ranges_text
 from model.transient import level_at, program_step
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -188,7 +189,6 @@ def test_line_at_another_temperature_fails():
 # Codes outside the function rows' bound, from the sweep
 
 def test_outside_bound_finds_known_runs_of_codes():
-    from model.sweep import outside_bound
     codes = np.arange(1, 701)
     error = np.zeros(codes.shape)
     error[2:10] = -3.0              # codes 3 to 10: over 2 nA and over 2 %
@@ -201,7 +201,6 @@ def test_outside_bound_finds_known_runs_of_codes():
 
 
 def test_outside_bound_picks_the_largest_magnitude_in_either_order():
-    from model.sweep import outside_bound
     codes = np.arange(10, 13)
     assert outside_bound(codes, [-5.0, 4.0, 3.0]) == [(10, 12, -5.0)]
     assert outside_bound(codes, [3.0, 4.0, -5.0]) == [(10, 12, -5.0)]
@@ -209,12 +208,10 @@ def test_outside_bound_picks_the_largest_magnitude_in_either_order():
 
 
 def test_outside_bound_splits_at_a_gap_in_the_codes():
-    from model.sweep import outside_bound
     assert outside_bound([10, 11, 13], [-3.0, -3.0, -3.0]) == [(10, 11, -3.0), (13, 13, -3.0)]
 
 
 def test_outside_bound_at_the_edge_is_inside():
-    from model.sweep import outside_bound
     # 2 nA at code 10 and 2 % (20 nA) at code 1000 are on the bound, not over it
     assert outside_bound([10, 1000], [-2.0, 20.0]) == []
     assert outside_bound([10, 1000], [-2.01, 20.01]) == [(10, 10, -2.01), (1000, 1000, 20.01)]
@@ -227,13 +224,11 @@ def test_outside_bound_at_the_edge_is_inside():
     ([3, 2, 1], [0.0, 0.0, 0.0]),
 ])
 def test_outside_bound_refuses_garbled_sweeps(codes, error):
-    from model.sweep import outside_bound
     with pytest.raises(ValueError):
         outside_bound(codes, error)
 
 
 def test_ranges_text():
-    from model.sweep import ranges_text
     assert ranges_text([]) == "none"
     assert ranges_text([(3, 10, -3.421), (20, 20, 2.5)]) == "3 to 10 (-3.42 nA); 20 (2.50 nA)"
 
@@ -245,7 +240,6 @@ def test_ranges_text():
     ((2.4, 2.5, 2.3), "meets that row at every corner"),
 ])
 def test_noise_page_names_the_corners_over_the_limit(fulls, verdict):
-    from model.sweep import page
     tables = {"noise": [(corner, 2.0, full, 1.0) for corner, full in zip(("tt", "ss_cold", "ff_hot"), fulls)]}
     text = page(tables, {"noise": "make model-noise"}, "build/model/run")
     assert verdict in text
